@@ -1,0 +1,57 @@
+# ---------------------------------------------------------------------------
+# Makefile   build, tests and sign-off of the sense channel
+# ---------------------------------------------------------------------------
+
+SIGNOFF   ?= signoff
+PYTHON    ?= python3
+CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAIN      := signoff/senseamp.toml
+
+export OPENBLAS_NUM_THREADS = 1
+export OMP_NUM_THREADS      = 1
+
+.PHONY: all build check tests signoff clean
+
+all: build
+	$(SIGNOFF) sim $(MAIN) function --corner tt
+
+include xschem/xschem.mk
+include rtl/rtl.mk
+include benches/review/review.mk
+
+# ---------------------------------------------------------------------------
+# Build
+# ---------------------------------------------------------------------------
+
+build: netlists cosim
+
+# ---------------------------------------------------------------------------
+# Tests and sign-off
+# ---------------------------------------------------------------------------
+
+check: build synth
+	$(MAKE) --no-print-directory tests
+	$(MAKE) --no-print-directory signoff
+
+tests:
+	$(PYTHON) -m pytest -q tests
+
+# Every configuration runs whole, and the pending list is printed even when
+# one of them fails, so the log always shows what is still open.
+signoff:
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    $(SIGNOFF) run $$config | tee build/signoff-$$(basename $$config .toml).log; \
+	    verdict=$$(tail -n 1 build/signoff-$$(basename $$config .toml).log); \
+	    case "$$verdict" in \
+	        "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
+	        *) status=1 ;; \
+	    esac; \
+	done; \
+	echo "== signoff/pending"; \
+	cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build
