@@ -42,7 +42,7 @@ xw0  w0  vdb 0  sg13g2_tielo
 xdut   vdd 0 iin iref t0 t1 t2 t3 t4 w0 w1 w2 out  senseamp
 xload  outb out vdb 0  sg13g2_buf_1
 
-.option method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-18 gminsteps=0
+.option method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-18
 
 .control
 save i(vmeas) v(out) v(half) @n.xdut.xcore.xm3_1.nsg13_lv_nmos[ids] @n.xdut.xcore.xm6_1.nsg13_lv_nmos[ids]
