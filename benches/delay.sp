@@ -1,0 +1,61 @@
+delay: sense channel response to a 0 to 5 nA input step at mid code
+
+* ---------------------------------------------------------------------------
+* delay.sp   input step to the rising logic output
+* ---------------------------------------------------------------------------
+
+.include ../ip/senseamp.spice
+
+* ---------------------------------------------------------------------------
+* Supplies
+* ---------------------------------------------------------------------------
+
+vsup    vdd   0  {vdd}
+vbench  vdb   0  {vdd}
+iref    vdd   iref  5n
+bhalf   half  0  v={vdd/2}
+
+* ---------------------------------------------------------------------------
+* Sensor
+* ---------------------------------------------------------------------------
+
+* The step starts at 0.2 ms and takes 10 us.
+vmeas   iin   isn   0
+isens   isn   0     pwl(0 0  0.2m 0  0.21m 5n)
+rsens   iin   0     10G
+csens   iin   0     10p
+
+* ---------------------------------------------------------------------------
+* Pins, mid code 10000 and Iwidth code 100
+* ---------------------------------------------------------------------------
+
+xt4  t4  vdb 0  sg13g2_tiehi
+xt3  t3  vdb 0  sg13g2_tielo
+xt2  t2  vdb 0  sg13g2_tielo
+xt1  t1  vdb 0  sg13g2_tielo
+xt0  t0  vdb 0  sg13g2_tielo
+xw2  w2  vdb 0  sg13g2_tiehi
+xw1  w1  vdb 0  sg13g2_tielo
+xw0  w0  vdb 0  sg13g2_tielo
+
+xdut   vdd 0 iin iref t0 t1 t2 t3 t4 w0 w1 w2 out  senseamp
+xload  outb out vdb 0  sg13g2_buf_1
+
+* The channel runs on picoamps into femtofarad nodes. With the default abstol
+* and chgtol the run stops at the output edge with a timestep too small.
+* Gmin stepping always fails here and costs seconds before source stepping
+* finds the operating point, so it is skipped.
+.option method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-18 gminsteps=0
+
+.control
+save v(out) v(half)
+
+* The operating point at zero input is the low state. A 20 us step limit
+* holds the run to about 450 points over 2 ms.
+tran 1u 2m 0 20u
+meas tran t_cross when v(out)=v(half) rise=1
+let t_ms = (t_cross - 0.2m) * 1e3
+echo "t_ms = $&t_ms"
+.endc
+
+.end
