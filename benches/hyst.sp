@@ -47,8 +47,8 @@ xload  outb out vdb 0  sg13g2_buf_1
 .control
 save i(vmeas) v(out) v(half) @n.xdut.xcore.xm3_1.nsg13_lv_nmos[ids] @n.xdut.xcore.xm6_1.nsg13_lv_nmos[ids]
 
-* Up sweep from below Ith,low
-dc isens 0 6n 20p
+* Up sweep from below Ith,low, to 10 nA so that the fast corner is reached
+dc isens 0 10n 25p
 wrdata hyst_up.dat i(vmeas) v(out)
 meas dc ith_up when v(out)=v(half) rise=1
 let fold = 0.95 * ith_up
@@ -60,7 +60,7 @@ echo "m3_fold_pa = $&m3_fold_pa"
 echo "m6_fold_pa = $&m6_fold_pa"
 
 * Down sweep from above Ith,high
-dc isens 6n 0 -20p
+dc isens 10n 0 -25p
 wrdata hyst_down.dat i(vmeas) v(out)
 .endc
 

@@ -17,7 +17,7 @@ from measure.thresholds import SweepError, upward_threshold  # noqa: E402
 
 CODES       = 32
 TARGET_NA   = 3.5
-SEARCH_END  = 37e-3
+SEARCH_END  = 42e-3
 WINDOW_NA   = 0.25
 COARSE_TOP  = 12.0
 DRIFT_TEMPS = (0, 70)
@@ -35,9 +35,11 @@ TRIM_TEMP   = 27
 CIRCUIT = """\
 .param tedge = 10u
 
-vsup    vdd   0  {{vdd}}
-vbench  vdb   0  {{vdd}}
-iref    vdd   iref  5n
+* Power-up from 0 V, so the first operating point is trivial. The sweeps
+* take the dc values.
+vsup    vdd   0  dc {{vdd}} pwl(0 0 1m {{vdd}})
+vbench  vdb   0  dc {{vdd}} pwl(0 0 1m {{vdd}})
+iref    vdd   iref  dc 5n pwl(0 0 1m 5n)
 bhalf   half  0  v={{vdd/2}}
 
 vx      x     0  dc 0
@@ -59,8 +61,8 @@ aclk    oscin clk  clock
 .model clock d_osc(cntl_array=[-1 1] freq_array=[4096 4096] duty_cycle=0.5
 +                  init_phase=0 rise_delay=1n fall_delay=1n)
 
-vrst    rst_n_a  0  pwl(0 0 0.5m 0 {{0.5m+tedge}} {{vdd}})
-vstart  start_a  0  pwl(0 0 1m 0 {{1m+tedge}} {{vdd}} 1.5m {{vdd}} {{1.5m+tedge}} 0)
+vrst    rst_n_a  0  pwl(0 0 2m 0 {{2m+tedge}} {{vdd}})
+vstart  start_a  0  pwl(0 0 6m 0 {{6m+tedge}} {{vdd}} 7m {{vdd}} {{7m+tedge}} 0)
 
 .model to_digital adc_bridge(in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay=1n fall_delay=1n)
 .model to_analog  dac_bridge(out_low=0 out_high={{vdd}} t_rise=1u t_fall=1u)
@@ -96,20 +98,27 @@ def sweep(name, step):
     return [f"dc vx 0 1 {step}", f"wrdata {name} i(vmeas) v(out)"]
 
 
-def control(drift):
+def control(drift, vdd):
     lines = [
         "save v(out) v(half) i(vmeas) v(t4_a) v(t3_a) v(t2_a) v(t1_a) v(t0_a) v(done_a)",
-        "let supply = @vsup[dc]",
+        f"let supply = {vdd}",
         *([f"option temp={TRIM_TEMP}"] if drift else []),
         "",
         "* Search by the logic",
         f"tran 10u {SEARCH_END} 0 50u",
+        "",
+        "* A transient that stopped early leaves nothing to sweep",
+        "let end_time = time[length(time) - 1]",
+        f"if end_time lt {SEARCH_END * 0.999:.6g}",
+        "  echo \"search_stopped = 1\"",
+        "  quit",
+        "end",
     ]
     at = SEARCH_END - 0.2e-3
     for bit in range(5):
-        lines.append(f"meas tran bit{bit} find v(t{bit}_a) at={at}")
+        lines.append(f"meas tran bit{bit} find v(t{bit}_a) at={at:.6g}")
     lines += [
-        f"meas tran done_end find v(done_a) at={at}",
+        f"meas tran done_end find v(done_a) at={at:.6g}",
         "let code = 0",
     ]
     for bit in range(5):
@@ -218,29 +227,47 @@ def deck(drift):
             f"{body}\n"
             f"* The search runs without gmin stepping, which stalls the transient\n"
             f".option gminsteps=0\n\n"
-            f".control\n{control(drift)}.endc\n\n.end\n")
+            f".control\n{control(drift, float(os.environ['SIGNOFF_VDD']))}.endc\n\n.end\n")
 
 
 # ---------------------------------------------------------------------------
 # Run and figures
 # ---------------------------------------------------------------------------
 
+# A DC point that fails Newton, gmin and source stepping falls back to a
+# transient operating point, which can leave the latch in the wrong state and
+# costs minutes at slow_cold. The run stops at the fourth such fallback.
+FALLBACKS = 3
+
+
 def simulate(folder, text):
     path = folder / "trim.sp"
     path.write_text(text)
     log = folder / "trim.log"
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    fallbacks = 0
     with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out,
-                              stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT, text=True, errors="replace")
+        for line in process.stdout:
+            out.write(line)
+            if "Transient op started" in line:
+                fallbacks += 1
+                if fallbacks > FALLBACKS:
+                    process.kill()
+                    break
+        process.wait()
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    if fallbacks > FALLBACKS:
+        raise RuntimeError(f"DC points fell back to a transient operating point more than "
+                           f"{FALLBACKS} times, so the sweeps cannot be trusted; see {log}")
     text = log.read_text(errors="replace")
     bad = [line for line in text.splitlines()
            if "Timestep too small" in line or "aborted" in line
            or line.lstrip().lower().startswith(("error", "fatal"))]
-    if done.returncode != 0 or bad:
-        raise RuntimeError(f"ngspice failed (exit {done.returncode}): "
+    if process.returncode != 0 or bad:
+        raise RuntimeError(f"ngspice failed (exit {process.returncode}): "
                            f"{bad[0] if bad else 'no message'}; see {log}")
     return text, cpu
 
@@ -254,6 +281,8 @@ def printed(text, name):
 
 
 def search_result(text):
+    if "search_stopped = 1" in text:
+        raise RuntimeError("the transient of the search stopped early")
     code = printed(text, "search_code")
     done = printed(text, "search_done")
     if done != 1:

@@ -170,7 +170,7 @@ mismatch figures are printed by ``make check`` into
      - trim
      - after
    * - CPU time of one trim run
-     - 161 s
+     - 143 to 206 s over 10 samples
      - trim
      - after
 
@@ -193,9 +193,12 @@ stops every transient at a flip of the cell (doc/failures.rst, item 6).
 7 Limitations
 -------------
 
-At fast_hot the NMOS units cannot be switched off by their gates, the
-Ithresh range at mid code moves to 6.8 to 8.5 nA, and the trim cannot reach
-3.5 nA. The gate current of the stacks loads the reference line, which
+At fast_hot the NMOS units cannot be switched off by their gates, Ith,high
+runs from 5.97 nA at code 0 to 7.51 nA at code 31 (trim bench, schematic,
+no mismatch), and the trim cannot reach 3.5 nA. At slow_cold the DC sweeps
+of the hyst, trim and drift benches do not converge (doc/failures.rst,
+item 9). After a trim at 27 C, Ith,high drifts by 13.9% over 0 to 70 C at tt
+(drift bench), against the 4% of the stretch row. The gate current of the stacks loads the reference line, which
 lowers every copied current by a few percent at tt. Neither the model, the
 logic testbench, the flow nor the layouts of dh_core and ith_dac are built
 yet. The project's own measurement of the LU.b and wide-line spacing rules is

@@ -28,9 +28,9 @@ otherwise. *To come* marks a test that is not built yet.
      - No cascode on n0. M3 and M6 are eight minimum devices in series, sized
        by their current at the fold.
      - Run: the hyst bench prints I(M3) and I(M6) at 0.95 Ith,high. At tt
-       both are 1.7 pA, under the 2 pA asked. At fast_hot a block run gives
-       17 pA at 0 V and about 180 pA at 0.1 V on the gate, so the finding is
-       open at fast_hot (signoff/pending).
+       both are 1.7 pA, under the 2 pA asked. At fast_hot they are 104 pA and
+       103 pA, so the finding is open there. At slow_cold the hyst bench does
+       not converge (doc/failures.rst, item 9).
    * - R2
      - fast_hot, dnl bench. Equal off-leakage of one switch per bit adds
        +0.52 LSB to the MSB step.
@@ -77,14 +77,16 @@ otherwise. *To come* marks a test that is not built yet.
      - minor
      - 4.096 kHz search clock, fine steps only near each edge, a CPU budget
        per run.
-     - Run: one trim run at tt takes the CPU time given in the datasheet,
-       over its 90 s budget. The CI wall time is printed by .ci/run.
+     - Run: one trim run takes 143 to 206 s of CPU over the 10 samples at tt,
+       over its 90 s budget, and the function bench 54 s. The CI wall time is
+       printed at the end of .ci/run.
    * - R8
      - The trim budget left out the input-settling term.
      - minor
      - The error sum is 1.85 steps, 3.3% of 3.5 nA.
-     - Run: trim at fast_hot cannot reach 3.5 nA (R2), so the budget is not
-       tested there yet.
+     - Run: at fast_hot the search lands on code 0 with Ith,high at 5.97 nA,
+       because the Ithresh range no longer contains 3.5 nA (R2), so the budget
+       is not tested there yet.
    * - R9
      - A shared cascode in triode adds 150 fF to n0 and slows the decision.
      - minor

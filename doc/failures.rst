@@ -37,8 +37,8 @@ A single long unit therefore cannot be switched off by its gate. The unit is
 a 12-high stack (120 um of channel), which brings the gate of a 62.5 pA unit
 to about 0.1 V at tt, and an off unit to about 1.5 pA. At fast_hot vbn falls
 to 23 mV and an off unit still carries 57% of an on unit (design-review run
-of R2 and R3). This is still open: the Ithresh range at fast_hot is 6.8 to
-8.5 nA at mid code and does not contain 3.5 nA.
+of R2 and R3). This is still open: at fast_hot Ith,high runs from 5.97 nA
+at code 0 to 7.51 nA at code 31 (trim bench), so 3.5 nA cannot be reached.
 
 4. Switches conducting at the fold
 ----------------------------------
@@ -86,3 +86,16 @@ vlnggen exits 0 when Verilator or g++ fails, and ngspice exits 0 when
 d_cosim cannot load its library. The make rule removes the old library
 first and checks that a new one exists, and the tests fail on any error
 line in the ngspice log.
+
+9. DC sweeps failing at slow_cold
+---------------------------------
+
+At slow_cold (ss, 1.08 V, 0 C) nearly every point of a DC sweep of the input
+fails Newton, gmin and source stepping, and ngspice falls back to a
+transient operating point, which is slow and can leave the latch in the
+wrong state. Raising the DC iteration limit to 500, changing gmin between
+1e-14 and 1e-10 S, or loosening reltol to 1e-3 did not remove the
+fallbacks. The transient benches (function, hold, delay) run at slow_cold.
+This is still open. The trim and drift benches stop at the fourth fallback,
+and the hyst bench is stopped after 5 minutes, so the rows that rest on DC
+sweeps are not measured at slow_cold (signoff/pending).

@@ -63,9 +63,15 @@ and every row that is not met stands in `signoff/pending` with its figure.
 | Ith,high after trim | 3.46 nA | 3.36 to 3.64 nA | trim | after |
 | Function (pattern read correctly) | 1 | 1 | function | after |
 
-The channel is not yet working at fast_hot, where the long NMOS units cannot
-be switched off and the Ithresh range no longer contains 3.5 nA. The causes
-are in `doc/failures.rst` and the review runs in `doc/design_review.rst`.
+Over mismatch at tt, Ith,high after trim lies between 3.44 and 3.51 nA in
+10 samples, and the untrimmed Ith,high spreads by 1.4% (sigma over mean, 30
+samples). The MSB step error reaches -0.51 LSB at mean - 3 sigma, just
+outside its limit. At slow_cold the transient benches pass (function, hold,
+delay), but the DC sweeps of the hyst, trim and drift benches do not
+converge. The channel is not yet working at fast_hot, where the long NMOS
+units cannot be switched off and Ith,high runs from 5.97 to 7.51 nA over the
+codes, so 3.5 nA cannot be reached. The causes are in `doc/failures.rst` and
+the review runs in `doc/design_review.rst`.
 
 ## 3 Commands
 
