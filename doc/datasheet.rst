@@ -174,6 +174,12 @@ mismatch figures are printed by ``make check`` into
      - trim
      - after
 
+The two plots below come from the same runs, drawn by ``doc/plots.py``.
+
+.. image:: hysteresis_tt.png
+
+.. image:: trim_codes_tt.png
+
 6 Design choices
 ----------------
 
