@@ -16,23 +16,21 @@ from pathlib import Path
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np               # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure.thresholds import NA_PER_AMP, read_sweep  # noqa: E402
+
 HYST = ROOT / "build/signoff/h_tt/spec/hyst/tt"
 TRIM = ROOT / "build/signoff/t_tt/spec/trim/tt/command.log"
-
-
-def sweep(path):
-    data = np.loadtxt(path)
-    return data[:, 1] * 1e9, data[:, 3]
 
 
 def hysteresis():
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     for name, label in (("hyst_up.dat", "input rising"), ("hyst_down.dat", "input falling")):
-        current, out = sweep(HYST / name)
-        axes.plot(current, out, label=label)
+        sweep = read_sweep(HYST / name)
+        axes.plot(sweep.current * NA_PER_AMP, sweep.out, label=label)
     axes.set_xlabel("input current (nA)")
     axes.set_ylabel("out (V)")
     axes.set_title("Hysteresis at mid code, tt, schematic, before trim", fontsize=9)
