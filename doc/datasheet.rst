@@ -169,12 +169,15 @@ mismatch figures are printed by ``make check`` into
      - 3.46 nA
      - trim
      - after
-   * - CPU time of one trim run
-     - 143 to 206 s over 10 samples
+   * - CPU time of one trim run (over the 10 mismatch samples of the
+       trim run in ``signoff run signoff/senseamp.toml``)
+     - 143 to 206 s
      - trim
      - after
 
-The two plots below come from the same runs, drawn by ``doc/plots.py``.
+The two plots below come from the same schematic runs at tt, before trim,
+drawn by ``doc/plots.py``: the hyst run at mid code, and Ith,high at each
+fixed code as swept by the trim run.
 
 .. image:: hysteresis_tt.png
 

@@ -63,8 +63,9 @@ and every row that is not met stands in `signoff/pending` with its figure.
 | Ith,high after trim | 3.46 nA | 3.36 to 3.64 nA | trim | after |
 | Function (pattern read correctly) | 1 | 1 | function | after |
 
-Over mismatch at tt, Ith,high after trim lies between 3.44 and 3.51 nA in
-10 samples, and the untrimmed Ith,high spreads by 1.4% (sigma over mean, 30
+Over mismatch at tt, in the run `signoff run signoff/senseamp.toml` made by
+`make check` (schematic), Ith,high after trim lies between 3.44 and 3.51 nA in
+10 samples, and Ith,high before trim spreads by 1.4% (sigma over mean, 30
 samples). The MSB step error reaches -0.51 LSB at mean - 3 sigma, just
 outside its limit. At slow_cold the transient benches pass (function, hold,
 delay), but the DC sweeps of the hyst, trim and drift benches do not
