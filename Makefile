@@ -17,7 +17,7 @@ all: build
 
 include xschem/xschem.mk
 include rtl/rtl.mk
-include benches/review/review.mk
+include benches/units/units.mk
 
 # ---------------------------------------------------------------------------
 # Build

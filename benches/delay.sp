@@ -43,16 +43,14 @@ xload  outb out vdb 0  sg13g2_buf_1
 
 * The channel runs on picoamps into femtofarad nodes. With the default abstol
 * and chgtol the run stops at the output edge with a timestep too small.
-* Gmin stepping always fails here and costs seconds before source stepping
-* finds the operating point, so it is skipped.
-.option method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-18 gminsteps=0
+* The operating point is solved at zero input, where the cell has the low
+* state only, so even a transient fallback cannot leave it high.
+.option method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-18 gminsteps=0 itl4=100 trtol=2
 
 .control
 save v(out) v(half)
 
-* The operating point at zero input is the low state. A 20 us step limit
-* holds the run to about 450 points over 2 ms.
-tran 1u 2m 0 20u
+tran 1u 1.5m 0 20u
 meas tran t_cross when v(out)=v(half) rise=1
 let t_ms = (t_cross - 0.2m) * 1e3
 echo "t_ms = $&t_ms"

@@ -71,7 +71,7 @@ xw0   w0  vdb 0  sg13g2_tielo
 xdut   vdd 0 iin iref t0 t1 t2 t3 t4 w0 w1 w2 out  senseamp
 xload  outb out vdb 0  sg13g2_buf_1
 
-.option method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-18 gminsteps=0
+.option method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-18 gminsteps=0 itl4=100 trtol=2
 
 .control
 save v(out) v(high) v(low) v(t4_a) v(t3_a) v(t2_a) v(t1_a) v(t0_a) v(done_a) v(apply_a)

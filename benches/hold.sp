@@ -50,15 +50,14 @@ xload  outb out vdb 0  sg13g2_buf_1
 
 * The channel runs on picoamps into femtofarad nodes. With the default abstol
 * and chgtol the run stops at the output edge with a timestep too small.
-* Gmin stepping always fails here and costs seconds before source stepping
-* finds the operating point, so it is skipped.
-.option method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-18 gminsteps=0
+* The operating point is solved at zero input, where the cell has the low
+* state only, so even a transient fallback cannot leave it high.
+.option method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-18 gminsteps=0 itl4=100 trtol=2
+.csparam vdd_level = {vdd}
 
 .control
 save v(out) i(vsup)
 
-* The operating point at zero input is the low state. The 50 us step limit
-* holds the run to about 900 points outside the edges.
 tran 10u 44.23m 0 50u
 
 * States over each whole hold
@@ -69,7 +68,7 @@ meas tran out_max_low   max v(out)  from=24.23m  to=44.23m
 meas tran isup_high  avg i(vsup)  from=17.2m   to=22.2m
 meas tran isup_low   avg i(vsup)  from=39.2m   to=44.2m
 
-let supply = @vsup[dc]
+let supply = $&vdd_level
 let high_held = out_min_high gt 0.9 * supply
 let low_held = out_max_low lt 0.1 * supply
 let power_high_nw = -isup_high * supply * 1e9

@@ -1,10 +1,19 @@
-hyst: sense channel thresholds at mid code, DC sweeps up and down
+hyst: sense channel thresholds at mid code, slow input ramps up and down
 
 * ---------------------------------------------------------------------------
 * hyst.sp   Ith,high, Ith,low and switch currents at the fold
 * ---------------------------------------------------------------------------
 
 .include ../ip/senseamp.spice
+
+* Each ramp starts from an operating point at an input outside the window,
+* where the cell has one state only. Near the thresholds the input moves at
+* 0.25 nA/ms, slow enough that csens and the output stage add under 0.5% to
+* either one, and at 1 nA/ms between 0.1 and 2.2 nA on the way up and
+* between 5 and 2.6 nA on the way down, which lie outside every threshold at
+* mid code.
+.csparam tup   = {2.1m + 2.8n / 0.25n * 1m}
+.csparam tdown = {2.4m + 2.5n / 0.25n * 1m}
 
 * ---------------------------------------------------------------------------
 * Supplies
@@ -22,7 +31,7 @@ bhalf   half  0  v={vdd/2}
 * ---------------------------------------------------------------------------
 
 vmeas   iin   isn   0
-isens   isn   0     dc 0
+isens   isn   0     pwl(0 0.1n 2.1m 2.2n {2.1m + 2.8n / 0.25n * 1m} 5n)
 rsens   iin   0     10G
 csens   iin   0     10p
 
@@ -42,25 +51,37 @@ xw0  w0  vdb 0  sg13g2_tielo
 xdut   vdd 0 iin iref t0 t1 t2 t3 t4 w0 w1 w2 out  senseamp
 xload  outb out vdb 0  sg13g2_buf_1
 
-.option method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-18
+.option method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-18 gminsteps=0 itl4=100 trtol=2
 
 .control
-save i(vmeas) v(out) v(half) @n.xdut.xcore.xm3_1.nsg13_lv_nmos[ids] @n.xdut.xcore.xm6_1.nsg13_lv_nmos[ids]
+save i(vmeas) v(out) v(half) @n.xdut.xcore.xm3_1.nsg13_lv_nmos[ids]
++    @n.xdut.xcore.xm6_1.nsg13_lv_nmos[ids] @n.xdut.xith.xmsh.nsg13_lv_nmos[ids]
 
-* Up sweep from below Ith,low, to 10 nA so that the fast corner is reached
-dc isens 0 10n 25p
+* Up ramp from below Ith,low
+let tstop = tup
+tran 10u $&tstop 0 50u
 wrdata hyst_up.dat i(vmeas) v(out)
-meas dc ith_up when v(out)=v(half) rise=1
+meas tran t_high when v(out)=v(half) rise=1
+meas tran ith_up find i(vmeas) at=t_high
 let fold = 0.95 * ith_up
-meas dc m3_fold find @n.xdut.xcore.xm3_1.nsg13_lv_nmos[ids] at=$&fold
-meas dc m6_fold find @n.xdut.xcore.xm6_1.nsg13_lv_nmos[ids] at=$&fold
+meas tran t_fold when i(vmeas)=$&fold
+meas tran m3_fold find @n.xdut.xcore.xm3_1.nsg13_lv_nmos[ids] at=t_fold
+meas tran m6_fold find @n.xdut.xcore.xm6_1.nsg13_lv_nmos[ids] at=t_fold
+meas tran sink_fold find @n.xdut.xith.xmsh.nsg13_lv_nmos[ids] at=t_fold
+meas tran sink_high find @n.xdut.xith.xmsh.nsg13_lv_nmos[ids] at=$&tstop
 let m3_fold_pa = m3_fold * 1e12
 let m6_fold_pa = m6_fold * 1e12
+let sink_fold_na = sink_fold * 1e9
+let sink_high_na = sink_high * 1e9
 echo "m3_fold_pa = $&m3_fold_pa"
 echo "m6_fold_pa = $&m6_fold_pa"
+echo "sink_fold_na = $&sink_fold_na"
+echo "sink_high_na = $&sink_high_na"
 
-* Down sweep from above Ith,high
-dc isens 10n 0 -25p
+* Down ramp from above Ith,high
+let tstop = tdown
+alter @isens[pwl] = [ 0 5e-9 2.4e-3 2.6e-9 $&tstop 0.1e-9 ]
+tran 10u $&tstop 0 50u
 wrdata hyst_down.dat i(vmeas) v(out)
 .endc
 

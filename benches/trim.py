@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# trim.py   trim search in ngspice, then Ith,high against code
+# trim.py   trim search in ngspice, then Ith,high near the trim
 # ---------------------------------------------------------------------------
 
 import argparse
+import math
 import os
 import resource
 import subprocess
@@ -17,42 +18,46 @@ from measure.thresholds import SweepError, upward_threshold  # noqa: E402
 
 CODES       = 32
 TARGET_NA   = 3.5
-SEARCH_END  = 42e-3
-WINDOW_NA   = 0.25
-COARSE_TOP  = 12.0
-DRIFT_TEMPS = (0, 70)
+LSB_NA      = 0.0625
+EXTRA_RAMPS = 4
 TRIM_TEMP   = 27
+DRIFT_TEMPS = (0, 70)
+
+# Times in s, currents in A, rates in A/s
+SEARCH_END  = 42e-3
+HOLD_READ   = 0.5e-3
+SETTLE      = 3e-3
+INPUT_LOW   = 0.1e-9
+SLOW_FROM   = 1.5e-9
+SLOW_TO     = 5.5e-9
+FAST_RATE   = 2e-6
+SLOW_RATE   = 0.25e-6
+
+MARKER      = "@@trim"
+ARRAY       = "@n.xdut.xith.xmsh.nsg13_lv_nmos[ids]"
+OPTIONS     = "method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-18 gminsteps=0 itl4=100 trtol=1"
 
 # ---------------------------------------------------------------------------
 # Deck
 # ---------------------------------------------------------------------------
 
-# The sensor current is a function of the swept voltage vx, in three
-# segments: from 0 to 1.2 nA below lo in three steps, on to lo in steps of
-# 0.1 nA, and from lo to hi finely. Every sweep starts in the low state below
-# Ith,low, and no step inside the window is large enough for the solver to
-# land on the high state before Ith,high.
 CIRCUIT = """\
 .param tedge = 10u
 
-* Power-up from 0 V, so the first operating point is trivial. The sweeps
-* take the dc values.
-vsup    vdd   0  dc {{vdd}} pwl(0 0 1m {{vdd}})
-vbench  vdb   0  dc {{vdd}} pwl(0 0 1m {{vdd}})
-iref    vdd   iref  dc 5n pwl(0 0 1m 5n)
+* Every transient starts from 0 V, so no operating point of the powered
+* channel is ever solved.
+vsup    vdd   0  pwl(0 0 1m {{vdd}})
+vbench  vdb   0  pwl(0 0 1m {{vdd}})
+iref    vdd   iref  pwl(0 0 1m 5n)
 bhalf   half  0  v={{vdd/2}}
 
-vx      x     0  dc 0
-vlo     lo    0  dc 0
-vhi     hi    0  dc 0
 vmeas   iin   isn   0
-bsens   isn   0  i = 1n * (max(v(lo) - 1.2, 0) * min(v(x) / 0.06, 1)
-+                        + (v(lo) - max(v(lo) - 1.2, 0)) * min(max(v(x) - 0.06, 0) / 0.24, 1)
-+                        + (v(hi) - v(lo)) * max(v(x) - 0.3, 0) / 0.7)
-rsens   iin   0  10G
-csens   iin   0  10p
+isens   isn   0     pwl(0 0 1 0)
+rsens   iin   0     10G
+csens   iin   0     10p
 
-* Tester, sinking 3.5 nA from iin while apply is high, off in the sweeps
+* Tester, sinking 3.5 nA from iin while apply is high, off once the bench
+* drives the pins
 vsel    sel   0  dc 0
 btest   iin   0  i = 3.5n * v(apply_a) / {{vdd}} * (1 - v(sel))
 
@@ -82,141 +87,20 @@ xload  outb out vdb 0  sg13g2_buf_1
 """
 
 # Each t pin is driven through a kit buffer, from the logic during the
-# search and from a bench source during the sweeps.
+# search and from a bench source afterwards.
 PIN = """\
-vt{bit}f  t{bit}f  0  dc 0
+vt{bit}f  t{bit}f  0  pwl(0 0 1 0)
 bt{bit}m  t{bit}m  0  v = v(sel) > 0.5 ? v(t{bit}f) : v(t{bit}_a)
 xbt{bit}  t{bit}  t{bit}m  vdb 0  sg13g2_buf_1
 """
-
-
-def set_code(code):
-    return [f"alter vt{bit}f dc = {'$&supply' if code >> bit & 1 else '0'}" for bit in range(5)]
-
-
-def sweep(name, step):
-    return [f"dc vx 0 1 {step}", f"wrdata {name} i(vmeas) v(out)"]
-
-
-def control(drift, vdd):
-    lines = [
-        "save v(out) v(half) i(vmeas) v(t4_a) v(t3_a) v(t2_a) v(t1_a) v(t0_a) v(done_a)",
-        f"let supply = {vdd}",
-        *([f"option temp={TRIM_TEMP}"] if drift else []),
-        "",
-        "* Search by the logic",
-        f"tran 10u {SEARCH_END} 0 50u",
-        "",
-        "* A transient that stopped early leaves nothing to sweep",
-        "let end_time = time[length(time) - 1]",
-        f"if end_time lt {SEARCH_END * 0.999:.6g}",
-        "  echo \"search_stopped = 1\"",
-        "  quit",
-        "end",
-    ]
-    at = SEARCH_END - 0.2e-3
-    for bit in range(5):
-        lines.append(f"meas tran bit{bit} find v(t{bit}_a) at={at:.6g}")
-    lines += [
-        f"meas tran done_end find v(done_a) at={at:.6g}",
-        "let code = 0",
-    ]
-    for bit in range(5):
-        lines.append(f"let code = code + {1 << bit} * (bit{bit} gt supply / 2)")
-    lines += [
-        "let done_flag = done_end gt supply / 2",
-        "set codev = $&code",
-        'echo "search_code = $&code"',
-        'echo "search_done = $&done_flag"',
-        "",
-        "* Sweeps at the bench's codes, with gmin stepping back on",
-        "option gminsteps=1",
-        "alter vsel dc = 1",
-    ]
-    if drift:
-        lines += drift_sweeps()
-    else:
-        lines += code_sweeps()
-    return "\n".join(lines) + "\n"
-
-
-def code_sweeps():
-    lines = [f"alter vlo dc = 0.001", f"alter vhi dc = {COARSE_TOP}"]
-    for code in (0, CODES - 1):
-        lines += set_code(code)
-        lines += sweep(f"trim_coarse{code}.dat", 0.005)
-        lines.append(f"meas dc edge{code} find i(vmeas) when v(out)=v(half) rise=1")
-        lines.append(f"set edge{code}v = $&edge{code}")
-
-    # Vectors stay in the plot of their analysis, so results that later
-    # sweeps need are carried in control variables.
-    lines.append(f"let step = ($edge{CODES - 1}v - $edge0v) / {CODES - 1}")
-    lines.append("set stepv = $&step")
-    for code in range(CODES):
-        lines += [
-            f"let lo_na = ($edge0v + {code} * $stepv) * 1e9 - {WINDOW_NA}",
-            f"let hi_na = ($edge0v + {code} * $stepv) * 1e9 + {WINDOW_NA}",
-            "alter vlo dc = $&lo_na",
-            "alter vhi dc = $&hi_na",
-            *set_code(code),
-            *sweep(f"trim_code{code}.dat", 0.02),
-            f"meas dc edge_code{code} find i(vmeas) when v(out)=v(half) rise=1",
-            f"if $codev eq {code}",
-            f"  set centerv = $&edge_code{code}",
-            "end",
-        ]
-    lines += [
-        "* Fine sweep at the searched code, 1 pA a step over its edge",
-        "let lo_na = $centerv * 1e9 - 0.04",
-        "let hi_na = $centerv * 1e9 + 0.04",
-        "alter vlo dc = $&lo_na",
-        "alter vhi dc = $&hi_na",
-        *code_from_search(),
-        *sweep("trim_fine.dat", 0.01),
-    ]
-    return lines
-
-
-def code_from_search():
-    lines = []
-    for bit in range(5):
-        lines.append(f"let high{bit} = floor($codev / {1 << bit}) - 2 * floor($codev / {2 << bit})")
-        lines.append(f"let level{bit} = high{bit} * supply")
-        lines.append(f"alter vt{bit}f dc = $&level{bit}")
-    return lines
-
-
-def fine_sweep(name):
-    # Coarse edge at the searched code, then 1 pA a step over +-80 pA
-    lines = code_from_search()
-    lines += [
-        f"alter vlo dc = 0.001",
-        f"alter vhi dc = {COARSE_TOP}",
-        *sweep(f"{name}.coarse", 0.005),
-        "meas dc edge find i(vmeas) when v(out)=v(half) rise=1",
-        "let lo_na = edge * 1e9 - 0.15",
-        "let hi_na = edge * 1e9 + 0.15",
-        "alter vlo dc = $&lo_na",
-        "alter vhi dc = $&hi_na",
-        *sweep(name, 0.005),
-    ]
-    return lines
-
-
-def drift_sweeps():
-    lines = fine_sweep(f"drift_{TRIM_TEMP}.dat")
-    for temp in DRIFT_TEMPS:
-        lines.append(f"option temp={temp}")
-        lines += fine_sweep(f"drift_{temp}.dat")
-    return lines
 
 
 def deck(drift):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     stdcells = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-    title = "drift: trim at 27 C, then Ith,high at 0 and 70 C" if drift else \
-            "trim: search by the logic, then Ith,high against every code"
+    title = "drift: trim at 27 C, then Ith,high at 27, 0 and 70 C" if drift else \
+            "trim: search by the logic, then Ith,high at the codes around 3.5 nA"
     pins = "".join(PIN.format(bit=bit) for bit in range(4, -1, -1))
     body = CIRCUIT.format(library=ROOT / "build/cosim/sar_trim_cosim.so", pins=pins)
     return (f"{title}\n"
@@ -225,95 +109,224 @@ def deck(drift):
             f".include {stdcells}\n"
             f".include {ROOT / 'ip/senseamp.spice'}\n"
             f"{body}\n"
-            f"* The search runs without gmin stepping, which stalls the transient\n"
-            f".option gminsteps=0\n\n"
-            f".control\n{control(drift, float(os.environ['SIGNOFF_VDD']))}.endc\n\n.end\n")
+            f".option {OPTIONS}\n\n.end\n")
 
 
 # ---------------------------------------------------------------------------
-# Run and figures
+# Session
 # ---------------------------------------------------------------------------
 
-# A DC point that fails Newton, gmin and source stepping falls back to a
-# transient operating point, which can leave the latch in the wrong state and
-# costs minutes at slow_cold. The run stops at the fourth such fallback.
-FALLBACKS = 3
+# A fallback to a transient operating point means an operating point of the
+# powered channel was attempted, so it stops the run like an error.
+FATAL = ("timestep too small", "transient op started", "aborted")
 
 
-def simulate(folder, text):
-    path = folder / "trim.sp"
-    path.write_text(text)
-    log = folder / "trim.log"
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    fallbacks = 0
-    with open(log, "w") as out:
-        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE,
-                                   stderr=subprocess.STDOUT, text=True, errors="replace")
-        for line in process.stdout:
-            out.write(line)
-            if "Transient op started" in line:
-                fallbacks += 1
-                if fallbacks > FALLBACKS:
-                    process.kill()
-                    break
-        process.wait()
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    if fallbacks > FALLBACKS:
-        raise RuntimeError(f"DC points fell back to a transient operating point more than "
-                           f"{FALLBACKS} times, so the sweeps cannot be trusted; see {log}")
-    text = log.read_text(errors="replace")
-    bad = [line for line in text.splitlines()
-           if "Timestep too small" in line or "aborted" in line
-           or line.lstrip().lower().startswith(("error", "fatal"))]
-    if process.returncode != 0 or bad:
-        raise RuntimeError(f"ngspice failed (exit {process.returncode}): "
-                           f"{bad[0] if bad else 'no message'}; see {log}")
-    return text, cpu
+def fatal(line):
+    text = line.strip().lower()
+    return (any(word in text for word in FATAL) or text.endswith("failed!")
+            or text.startswith(("error", "fatal")))
 
 
-def printed(text, name):
-    for line in text.splitlines():
+class Session:
+    """One ngspice process, so one mismatch sample, fed command by command."""
+
+    def __init__(self, folder, text):
+        (folder / "trim.sp").write_text(text)
+        self.log = folder / "trim.log"
+        self.out = open(self.log, "w")
+        self.before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.process = subprocess.Popen(["ngspice", "-p", "trim.sp"], cwd=folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                        errors="replace", bufsize=1)
+
+    def run(self, *commands):
+        self.process.stdin.write("\n".join([*commands, f"echo {MARKER}"]) + "\n")
+        self.process.stdin.flush()
+        lines = []
+        for line in self.process.stdout:
+            self.out.write(line)
+            if fatal(line):
+                self.stop()
+                raise RuntimeError(f"ngspice failed: {line.strip()}; see {self.log}")
+            if line.strip() == MARKER:
+                return lines
+            lines.append(line)
+        self.stop()
+        raise RuntimeError(f"ngspice ended early (exit {self.process.returncode}); see {self.log}")
+
+    def stop(self):
+        self.process.kill()
+        self.process.wait()
+        self.out.close()
+
+    def close(self):
+        self.process.stdin.write("quit\n")
+        self.process.stdin.close()
+        rest = self.process.stdout.read()
+        self.out.write(rest)
+        self.process.wait()
+        self.out.close()
+        bad = [line for line in rest.splitlines() if fatal(line)]
+        if self.process.returncode != 0 or bad:
+            raise RuntimeError(f"ngspice failed (exit {self.process.returncode}): "
+                               f"{bad[0] if bad else 'no message'}; see {self.log}")
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return (after.ru_utime - self.before.ru_utime) + (after.ru_stime - self.before.ru_stime)
+
+
+def printed(lines, name):
+    for line in lines:
         words = line.split()
         if len(words) == 3 and words[0] == name and words[1] == "=":
             return float(words[2])
     raise RuntimeError(f"ngspice printed no value for {name}")
 
 
-def search_result(text):
-    if "search_stopped = 1" in text:
+# ---------------------------------------------------------------------------
+# Analyses
+# ---------------------------------------------------------------------------
+
+def ramp(start, base):
+    """Input held at base until start, fast to SLOW_FROM, then slow to SLOW_TO."""
+    fast_end = start + (SLOW_FROM - base) / FAST_RATE
+    stop = fast_end + (SLOW_TO - SLOW_FROM) / SLOW_RATE
+    points = [(0, base), (start, base), (fast_end, SLOW_FROM), (stop, SLOW_TO)]
+    text = " ".join(f"{time:.9g} {current:.9g}" for time, current in points)
+    return f"alter @isens[pwl] = [ {text} ]", stop
+
+
+def hold_code(code, vdd):
+    # The pins rise with vdb, so no buffer input sits above its supply
+    return [f"alter @vt{bit}f[pwl] = [ 0 0 1e-3 {vdd if code >> bit & 1 else 0} ]" for bit in range(5)]
+
+
+def threshold(session, folder, name, stop, vdd):
+    lines = session.run(f"wrdata {name} i(vmeas) v(out)",
+                        f"meas tran array find {ARRAY} at={stop:.9g}")
+    return upward_threshold(folder / name, vdd), printed(lines, "array") * 1e9
+
+
+def search(session, folder, name_of, vdd):
+    """Search by the logic, then the up-ramp at the code it holds."""
+    setup, stop = ramp(SEARCH_END, 0)
+    lines = session.run(
+        f"save v(out) v(half) i(vmeas) {ARRAY} v(t4_a) v(t3_a) v(t2_a) v(t1_a) v(t0_a) v(done_a)",
+        "set numdgt=15",
+        setup,
+        f"tran 10u {stop:.9g} {SEARCH_END:.9g} 50u",
+        "let end_time = time[length(time) - 1]",
+        'echo "end_time = $&end_time"',
+        *[f"meas tran bit{bit} find v(t{bit}_a) at={SEARCH_END + HOLD_READ:.9g}" for bit in range(5)],
+        f"meas tran done_end find v(done_a) at={SEARCH_END + HOLD_READ:.9g}",
+    )
+    if printed(lines, "end_time") < stop * 0.999:
         raise RuntimeError("the transient of the search stopped early")
-    code = printed(text, "search_code")
-    done = printed(text, "search_done")
-    if done != 1:
+    code = sum(1 << bit for bit in range(5) if printed(lines, f"bit{bit}") > vdd / 2)
+    if printed(lines, "done_end") < vdd / 2:
         raise RuntimeError("the search did not finish (done low at the end)")
-    return int(round(code))
+    print(f"search_code {code}", file=sys.stderr)
+    return code, threshold(session, folder, name_of(code), stop, vdd)
 
 
-def trim_figures(folder, text, vdd):
-    code = search_result(text)
-    ith = [upward_threshold(folder / f"trim_code{index}.dat", vdd) for index in range(CODES)]
-    for index, value in enumerate(ith):
-        print(f"code {index:2d}: Ith,high {value:.4f} nA", file=sys.stderr)
-    best = min(range(CODES), key=lambda index: abs(ith[index] - TARGET_NA))
-    trimmed = upward_threshold(folder / "trim_fine.dat", vdd)
-    return {
-        "ith_high_na":    trimmed,
+def ramp_at(session, folder, name, code, vdd):
+    setup, stop = ramp(SETTLE, INPUT_LOW)
+    session.run(
+        "alter vsel dc = 1",
+        "alter @vrst[pwl] = [ 0 0 1 0 ]",
+        *hold_code(code, vdd),
+        setup,
+        f"tran 10u {stop:.9g} {SETTLE:.9g} 50u",
+    )
+    return threshold(session, folder, name, stop, vdd)
+
+
+# ---------------------------------------------------------------------------
+# Codes
+# ---------------------------------------------------------------------------
+
+def bracket(ith):
+    for code in sorted(ith):
+        if code + 1 in ith and ith[code] <= TARGET_NA < ith[code + 1]:
+            return code
+    return None
+
+
+def next_code(ith):
+    """Next code to ramp, from the thresholds measured so far."""
+    below = [code for code in ith if ith[code] <= TARGET_NA]
+    above = [code for code in ith if ith[code] > TARGET_NA]
+    if below and above:
+        low, high = max(below), min(above)
+        if high < low:
+            raise RuntimeError(f"Ith,high does not rise with code: {describe(ith)}")
+        place = low + (TARGET_NA - ith[low]) / (ith[high] - ith[low]) * (high - low)
+        return min(max(round(place), low + 1), high - 1)
+
+    nearest = min(ith, key=lambda code: abs(ith[code] - TARGET_NA))
+    slope = LSB_NA
+    if len(ith) > 1:
+        codes = sorted(ith)
+        slope = (ith[codes[-1]] - ith[codes[0]]) / (codes[-1] - codes[0])
+        if slope <= 0:
+            raise RuntimeError(f"Ith,high does not rise with code: {describe(ith)}")
+    place = nearest + (TARGET_NA - ith[nearest]) / slope
+    if above:
+        if min(ith) == 0:
+            raise RuntimeError(f"Ith,high is above {TARGET_NA} nA at code 0: {describe(ith)}")
+        return max(min(math.floor(place), min(ith) - 1), 0)
+    if max(ith) == CODES - 1:
+        raise RuntimeError(f"Ith,high is below {TARGET_NA} nA at code {CODES - 1}: {describe(ith)}")
+    return min(max(math.floor(place) + 1, max(ith) + 1), CODES - 1)
+
+
+def describe(ith):
+    return ", ".join(f"{ith[code]:.4f} nA at code {code}" for code in sorted(ith))
+
+
+# ---------------------------------------------------------------------------
+# Benches
+# ---------------------------------------------------------------------------
+
+# Every code change and every flip costs as much CPU as some 10 ms of quiet
+# transient, so no code is stepped through. Each further code is chosen from
+# the thresholds already measured until two neighbours bracket the target.
+def trim(session, folder, vdd):
+    def name_of(code):
+        return f"trim_code{code}.dat"
+
+    code, (first, array) = search(session, folder, name_of, vdd)
+    ith, arrays = {code: first}, {code: array}
+    for _ in range(EXTRA_RAMPS):
+        if bracket(ith) is not None:
+            break
+        step = next_code(ith)
+        ith[step], arrays[step] = ramp_at(session, folder, name_of(step), step, vdd)
+    if bracket(ith) is None:
+        raise RuntimeError(f"no two neighbouring codes bracket {TARGET_NA} nA after "
+                           f"{len(ith)} ramps: {describe(ith)}")
+
+    for step in sorted(ith):
+        print(f"code {step:2d}: Ith,high {ith[step]:.4f} nA, array {arrays[step]:.4f} nA", file=sys.stderr)
+    best = min(ith, key=lambda step: abs(ith[step] - TARGET_NA))
+    figures = {
+        "ith_high_na":    ith[code],
         "code":           code,
         "best_code":      best,
         "code_error_lsb": abs(code - best),
-        "ith_code0_na":   ith[0],
-        "ith_code31_na":  ith[CODES - 1],
+        "ramps":          len(ith),
     }
+    figures.update({f"ith_dac_code{step}_na": arrays[step] for step in sorted(arrays)})
+    return figures
 
 
-def drift_figures(folder, text, vdd):
-    code = search_result(text)
-    reference = upward_threshold(folder / f"drift_{TRIM_TEMP}.dat", vdd)
+def drift(session, folder, vdd):
+    session.run(f"option temp={TRIM_TEMP}")
+    code, (reference, _) = search(session, folder, lambda code: f"drift_{TRIM_TEMP}.dat", vdd)
     figures = {"code": code, f"ith_high_{TRIM_TEMP}c_na": reference}
     worst = 0.0
     for temp in DRIFT_TEMPS:
-        value = upward_threshold(folder / f"drift_{temp}.dat", vdd)
+        session.run(f"option temp={temp}")
+        value, _ = ramp_at(session, folder, f"drift_{temp}.dat", code, vdd)
         figures[f"ith_high_{temp}c_na"] = value
         worst = max(worst, abs(value - reference) / reference * 100)
     figures["ith_high_drift_pct"] = worst
@@ -321,8 +334,8 @@ def drift_figures(folder, text, vdd):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Trim search and threshold sweeps under signoff.")
-    parser.add_argument("--drift", action="store_true", help="trim at 27 C, sweep at 0 and 70 C")
+    parser = argparse.ArgumentParser(description="Trim search and threshold ramps under signoff.")
+    parser.add_argument("--drift", action="store_true", help="trim at 27 C, Ith,high at 27, 0 and 70 C")
     args = parser.parse_args(argv)
 
     missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
@@ -337,14 +350,16 @@ def main(argv=None):
 
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
+    session = Session(folder, deck(args.drift))
     try:
-        text, cpu = simulate(folder, deck(args.drift))
-        figures = drift_figures(folder, text, vdd) if args.drift else trim_figures(folder, text, vdd)
+        figures = drift(session, folder, vdd) if args.drift else trim(session, folder, vdd)
+        figures["cpu_s"] = session.close()
     except (RuntimeError, SweepError) as error:
+        if session.process.poll() is None:
+            session.stop()
         print(f"trim.py: {error}", file=sys.stderr)
         return 1
 
-    figures["cpu_s"] = cpu
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

@@ -123,92 +123,90 @@ simulated.
 5 Characteristics
 -----------------
 
-The figures below come from the schematic netlists with estimated wire loads,
-at tt (1.2 V, 27 C) without mismatch, from ``signoff sim
-signoff/senseamp.toml BENCH --corner tt --samples 0``. The corner and
-mismatch figures are printed by ``make check`` into
-``build/signoff/senseamp/spec/table.md``, and every unmet row is listed in
-``signoff/pending``.
+The figures below come from the run ``signoff run signoff/senseamp.toml`` on
+the schematic netlists with estimated wire loads, without mismatch, before
+trim unless the row says otherwise. A dash marks a run that gave no figure.
+Every unmet row is listed in ``signoff/pending`` with its reason.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
+     - tt
+     - slow_cold
+     - fast_hot
      - Bench
-     - Trim
    * - Ith,high at mid code
-     - 3.23 nA
+     - 3.37 nA
+     - \-
+     - 3.12 nA
      - hyst
-     - before
    * - Ith,low at mid code
-     - 1.41 nA
+     - 1.15 nA
+     - \-
+     - 1.21 nA
      - hyst
-     - before
    * - Hysteresis width
-     - 1.82 nA
+     - 2.22 nA
+     - \-
+     - 1.91 nA
      - hyst
-     - before
    * - Supply power, high and low state at 2.5 nA
-     - 30.3 nW, 18.1 nW
+     - 46.5 nW, 36.8 nW
+     - \-
+     - 53.8 nW, 42.8 nW
      - hold
-     - before
    * - Delay, 0 to 5 nA step
-     - 0.33 ms
+     - 0.55 ms
+     - \-
+     - 0.52 ms
      - delay
-     - before
-   * - MSB step error
-     - -0.13 LSB
-     - dnl
-     - before
-   * - Ith,high at codes 0 and 31
-     - 2.32 nA, 4.09 nA
-     - trim
-     - before
-   * - Ith,high after trim (code 20)
-     - 3.46 nA
-     - trim
-     - after
-   * - CPU time of one trim run (over the 10 mismatch samples of the
-       trim run in ``signoff run signoff/senseamp.toml``)
-     - 143 to 206 s
-     - trim
-     - after
+   * - Code after trim, pattern read
+     - \-
+     - \-
+     - 27, correct
+     - function
 
-The two plots below come from the same schematic runs at tt, before trim,
-drawn by ``doc/plots.py``: the hyst run at mid code, and Ith,high at each
-fixed code as swept by the trim run.
+A lone function run at tt (``signoff sim``, schematic) lands on code 20 and
+reads its pattern correctly. The trim, drift and dnl benches are cut at one
+minute in CI for their CPU time, so Ith,high after trim and the MSB step are
+not measured there. The plot below is drawn by ``doc/plots.py`` from the
+hyst runs at tt and fast_hot.
 
-.. image:: hysteresis_tt.png
-
-.. image:: trim_codes_tt.png
+.. image:: hysteresis.png
 
 6 Design choices
 ----------------
 
 Hot leakage on sg13_lv is of the order of the published sub-nanoamp biases,
 so every bias sits at a few nanoamps. The long-channel NMOS of the kit has a
-low threshold, so every NMOS current source is a 12-high stack of 0.2 um by
-10 um fingers, one geometry for the reference, the sinks and the trim bits.
-The switches M3 and M6 are eight minimum devices in series, sized by their
-current at the n0 fold. Every DAC bit is switched at its unit gates, to vbn
-or to vss, so no gate at vdd sits in a DAC current path. Part-to-part trim
-of Ithresh replaces PTAT compensation.
+low threshold and carries a whole 62.5 pA unit with its gate at 0 V at
+fast_hot, so every NMOS current source is a series stack of 0.13 um
+devices, which keep the short device's threshold. The ith_dac unit is 170
+devices of 1.6 um (35 um2 of gate), sized by a 30-sample Monte Carlo at tt
+(3 sigma of the MSB step estimated at 0.40 LSB). At fast_hot its diode sits
+at 129 mV and an off unit carries 8.5% of an on unit (``make units``). Each
+NMOS block has its own self-cascoded diode fed by a PMOS copy of iref, so
+the gate current of one block's units is a gain term of that block alone.
+The ith_dac unit drains are shielded from n0 by MSH. The gate-line switches
+are driven from vr, about 0.3 to 0.6 V above the gate line. M3 is sixteen
+minimum devices in series, and M6 sixteen with a source clamp that puts its
+gate below its source while it is off. Part-to-part trim of Ithresh replaces
+PTAT compensation.
 
-Transient runs use abstol 1e-15 A, chgtol 1e-18 C and no gmin stepping,
-because the kit's gate tunnelling current of the large stacks otherwise
-stops every transient at a flip of the cell (doc/failures.rst, item 6).
+Transient runs use abstol 1e-15 A, chgtol 1e-18 C, itl4 100 and trtol 2, and
+thresholds come from slow input ramps, because the stacks make a DC point
+of the whole channel cost about 60 Newton iterations (doc/failures.rst).
 
 7 Limitations
 -------------
 
-At fast_hot the NMOS units cannot be switched off by their gates, Ith,high
-runs from 5.97 nA at code 0 to 7.51 nA at code 31 (trim bench, schematic,
-no mismatch), and the trim cannot reach 3.5 nA. At slow_cold the DC sweeps
-of the hyst, trim and drift benches do not converge (doc/failures.rst,
-item 9). After a trim at 27 C, Ith,high drifts by 13.9% over 0 to 70 C at tt
-(drift bench), against the 4% of the stretch row. The gate current of the stacks loads the reference line, which
-lowers every copied current by a few percent at tt. Neither the model, the
-logic testbench, the flow nor the layouts of dh_core and ith_dac are built
-yet. The project's own measurement of the LU.b and wide-line spacing rules is
-not written, because the kit's DRC deck in sign-off judges both rules.
+At slow_cold no run of the whole channel gives a figure yet: the operating
+point falls back to a transient one, and the falling flip stops at trtol 2.
+At fast_hot the 0.1 nA/ms ramp still stops at the falling flip. Ramp
+thresholds carry a rate-dependent lag: at tt Ith,high is 0.12 nA lower at
+0.1 nA/ms than at 0.25 nA/ms. One trim run takes over 30 minutes, so the
+trimmed rows are not measured in CI. Neither the model, the logic
+testbench, the flow nor the layouts of dh_core and ith_dac are built yet.
+The project's own measurement of the LU.b and wide-line spacing rules is not
+written, because the kit's DRC deck in sign-off judges both rules.

@@ -14,9 +14,9 @@ entry says that it is still open.
 
 The first bias_dist drove vbn and vbp but nothing drove vbnc, which settled
 at 27 mV, so every cascode was off and the Igain and Iwidth sinks collapsed.
-The fix is a replica branch: MPC sources 2.5 nA from vbp into MCC on top of
-MCD, a 40-unit copy of the reference stack, so vbnc sits at V(iref), about
-0.24 V at tt.
+Each block's diode is now self-cascoded (a cascode diode on top of the unit
+diode), so the cascode line sits one gate voltage above the gate line by
+construction.
 
 2. Reference ratio error from a wide finger
 --------------------------------------------
@@ -24,53 +24,54 @@ MCD, a 40-unit copy of the reference stack, so vbnc sits at V(iref), about
 A reference built from 4 um wide devices against 0.2 um unit fingers gave
 a 21% error in the copied current at tt. The narrow-width shift of the
 threshold is of the order of the 34 mV that sets a factor of e in weak
-inversion. Every NMOS current source of the channel now uses the same
-finger, 0.2 um by 10 um in a 12-high stack, and only the finger count
-changes.
+inversion. Every NMOS source on one gate line uses the same finger, and
+only the finger count changes (item 12 for the short stacks).
 
 3. Long NMOS too leaky to switch
 --------------------------------
 
 The kit's sg13_lv_nmos has a low threshold at long channel. At Vgs = 0 one
-square of a 10 um device carries about 0.9 nA at tt and 13.5 nA at fast_hot.
-A single long unit therefore cannot be switched off by its gate. The unit is
-a 12-high stack (120 um of channel), which brings the gate of a 62.5 pA unit
-to about 0.1 V at tt, and an off unit to about 1.5 pA. At fast_hot vbn falls
-to 23 mV and an off unit still carries 57% of an on unit (design-review run
-of R2 and R3). This is still open: at fast_hot Ith,high runs from 5.97 nA
-at code 0 to 7.51 nA at code 31 (trim bench), so 3.5 nA cannot be reached.
+square of a 10 um device carries about 0.9 nA at tt and 13.5 nA at fast_hot,
+so the first circuit's unit (twelve 0.2/10 um devices in series) could not
+be switched off by its gate. At fast_hot the reference diode sat at 24 mV,
+an off unit carried 57% of an on unit, and Ith,high ran from 5.97 nA at code
+0 to 7.51 nA at code 31. Every NMOS current source is now a series stack of
+0.13 um devices, which keep the short device's threshold. The ith_dac unit is
+170 devices of 1.6 um. At fast_hot its diode sits at 129 mV (4.4 UT) and an
+off unit carries 8.5% of an on unit, and the Ithresh range at fast_hot is
+2.39 to 3.88 nA with n0 at 0.3 V (make units, schematic, no mismatch).
 
 4. Switches conducting at the fold
 ----------------------------------
 
-Single long devices for M3 and M6 carried nanoamps with their gates at the
-n0 fold voltage. They are now eight minimum devices in series, which carry
-about 3 pA at 0.1 V at tt. The run at fast_hot gives 17 pA at 0 V and
-about 180 pA at 0.1 V, against the 2 pA asked by finding R1, so R1 stays
-open at fast_hot.
+Eight minimum devices in series for M3 and M6 carried about 100 pA at
+fast_hot with their gates at the n0 fold. Sixteen in series bring M3 to
+184 pA at fast_hot, under its 250 pA. A stack long enough for M6 on its own
+(80 devices) still carried 28 pA at fast_hot, and such a stack stops the
+transient where it turns off (item 11). M6 is sixteen devices, and while it
+is off the clamp MK6, gated from vr, holds its source near vr less a
+threshold, so its gate sits below its source at the fold. The hyst bench
+gives I(M6) at 0.95 Ith,high of 0.02 pA at tt and 0.41 pA at fast_hot.
 
 5. Gate current on the reference line
 -------------------------------------
 
-The unit stacks hang about 10 pF of thin oxide on vbn. At tt an 80-unit
-stack draws 35 pA of gate current at 0.1 V, at fast_hot 870 pA, and this
-current is taken from the 5 nA reference before it reaches MREF. All copies
-scale down together, so Ith,high at mid code is 3.23 nA at tt instead of
-3.5 nA. The trim absorbs this at tt. The reference is not buffered yet.
+The first circuit's vbn carried about 475 units on one 80-unit diode, so
+the diode received 3.5 nA of the 5 nA reference at fast_hot. Each NMOS
+block now has its own diode, fed by a PMOS copy of iref in bias_dist. The
+rest is a gain term: ith_i loses 5.8% at tt and 16.7% at fast_hot to gate
+current, and 7 or more codes remain on either side of 3.5 nA at every
+corner and crossing (make units).
 
 6. Transient runs stopping at every flip
 ----------------------------------------
 
-Every transient through a flip of the cell stopped with "Timestep too
-small", always naming a bias node (iref, or vbnc when vbn was ideal). Runs
-on scratch copies of the kit models showed that the flips pass once the
-gate-to-channel tunnelling current (IGINV) is removed, so the tunnelling
-term of the large stacks drives the failure. The kit models are used
-unchanged. The fix is in the tolerances: abstol 1e-15 A and chgtol
-1e-18 C in every run, and no gmin stepping (gminsteps=0) in transient runs,
-with which the supply ramp, the trim search and the input pattern run at tt.
-DC sweeps keep gmin stepping, because without it every point falls back to
-a transient operating point.
+Every transient through a flip of the first circuit stopped with "Timestep
+too small", always naming a bias node. Runs on scratch copies of the kit
+models showed that the flips pass once the gate-to-channel tunnelling
+current (IGINV) is removed. The kit models are used unchanged. Every run
+keeps abstol 1e-15 A, chgtol 1e-18 C and no gmin stepping in transients.
+Loosening reltol to 1e-3 and chgtol to 1e-16 brought the stops back.
 
 7. Comparison written as a redirection
 --------------------------------------
@@ -87,15 +88,69 @@ d_cosim cannot load its library. The make rule removes the old library
 first and checks that a new one exists, and the tests fail on any error
 line in the ngspice log.
 
-9. DC sweeps failing at slow_cold
----------------------------------
+9. DC sweeps too slow to use
+----------------------------
 
-At slow_cold (ss, 1.08 V, 0 C) nearly every point of a DC sweep of the input
-fails Newton, gmin and source stepping, and ngspice falls back to a
-transient operating point, which is slow and can leave the latch in the
-wrong state. Raising the DC iteration limit to 500, changing gmin between
-1e-14 and 1e-10 S, or loosening reltol to 1e-3 did not remove the
-fallbacks. The transient benches (function, hold, delay) run at slow_cold.
-This is still open. The trim and drift benches stop at the fourth fallback,
-and the hyst bench is stopped after 5 minutes, so the rows that rest on DC
-sweeps are not measured at slow_cold (signoff/pending).
+At slow_cold nearly every point of a DC sweep of the first circuit fell
+back to a transient operating point. With the stacked units every DC point
+of the whole channel takes about 60 Newton iterations at any corner, each of
+them 10 to 15 ms for about 1900 devices. Every threshold now comes from a
+quasi-static ramp of the input at 0.25 nA/ms near the edge. The agree bench
+compares those ramps with DC sweeps at tt, and the ramp bench crosses both
+thresholds at 0.1 nA/ms at every corner.
+
+10. Operating points by transient fallback
+------------------------------------------
+
+hold, delay and dnl started from an operating point that converged only by
+ngspice's transient fallback at some corners, and a latch left by a failed
+operating point can sit in the wrong state. hyst, hold, delay, ramp and
+agree now solve their operating point at an input where the cell has one
+state only (zero or 0.1 nA for the low state, 5 nA for the high state). At
+tt and fast_hot it converges by source stepping. At slow_cold, and at 14 of
+30 mismatch samples at tt, source stepping fails and the transient fallback
+either fails or, in the ramp bench at slow_cold, leaves the cell high at
+0.1 nA. Those runs give no figure and their rows stand in signoff/pending.
+A supply ramp instead of the operating point works at slow_cold (hyst at
+trtol 1, 17 minutes on a loaded machine) but costs three to four times the
+CPU time. The function bench starts from a supply ramp.
+
+11. Long stacks stopping the transient at a flip
+------------------------------------------------
+
+With the stacked units a slow input ramp stopped at the falling flip with
+"Timestep too small" at every corner, naming iref. Removing out_stage or
+shortening M6 from 80 devices to 8 or 20 let the run pass, and 40 did not.
+The 80-device M6 turning off leaves 80 nodes of a fraction of a femtofarad
+on picoamps. M6 is now 16 devices with the clamp of item 4, the iteration
+limit itl4 is 100 and the truncation tolerance trtol is 2, with which the
+hyst bench passes both flips at tt and fast_hot. At slow_cold the falling
+flip still stops at trtol 2 and passes at trtol 1, and the 0.1 nA/ms ramp
+bench still stops at the falling flip at fast_hot. A maximum step of 5 us
+also passed at fast_hot, at about twice the CPU time. This is still open.
+
+12. Narrow fingers lowering the diode voltage
+---------------------------------------------
+
+The first short stacks for sources whose matching does not matter (20
+devices of 0.2 um, then 24 of 0.15 um) left their diodes at 107 to 115 mV at
+fast_hot, under 4 UT (118 mV). Narrow fingers have a lower threshold. The
+short stack is now 30 devices of 0.3 um, whose diode sits at 129 mV there.
+
+13. PMOS copies of unequal finger width
+---------------------------------------
+
+Copies of vbp drawn as 1/10 um against a 2.5/10 um diode gave Iwidth 12%
+high at tt, from the narrow-width shift of the PMOS. Every PMOS source of
+bias_dist is now made of 0.5/10 um fingers, and Iwidth at code 4 is 2.00 nA
+at tt and slow_cold and 1.88 nA at fast_hot (block op, nfb at 0.6 V).
+
+14. Driver rail too low at fast_hot
+-----------------------------------
+
+vr came from two minimum devices in series as one diode, 0.12 V above the
+gate line at fast_hot, where the switches of the bit gate lines then passed
+the gate current of 16 units with a drop of several millivolts. The vr diode
+is now a 40-device stack at a hundred times the unit's density, and the
+drivers are four devices high so that their leakage does not pull vr down.
+vr sits 0.28 V above ith_i at fast_hot and 0.58 V above it at slow_cold.

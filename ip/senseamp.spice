@@ -9,11 +9,11 @@
 * ---------------------------------------------------------------------------
 
 xin    vdd iin n0                                   in_mirror
-xbias  vdd vss iref vbn vbnc vbp                    bias_dist
-xith   vss vbn vbnc t0 t1 t2 t3 t4 n0               ith_dac
-xiw    vss vbn vbnc w0 w1 w2 nfb                    iw_dac
-xcore  vdd vss vbn vbnc n0 nfb outp                 dh_core
-xout   vdd vss outp vbn vbnc vbp out                out_stage
+xbias  vdd vss iref vr ith_i iw_i core_i out_i       bias_dist
+xith   vss ith_i vr t0 t1 t2 t3 t4 n0               ith_dac
+xiw    vss iw_i vr w0 w1 w2 nfb                     iw_dac
+xcore  vdd vss core_i vr n0 nfb outp                dh_core
+xout   vdd vss outp out_i out                       out_stage
 
 * ---------------------------------------------------------------------------
 * Estimated wire loads
@@ -25,9 +25,11 @@ cw_iin   iin   vss  3f
 cw_n0    n0    vss  5f
 cw_nfb   nfb   vss  2f
 cw_outp  outp  vss  3f
-cw_vbn   vbn   vss  20f
-cw_vbnc  vbnc  vss  10f
-cw_vbp   vbp   vss  5f
+cw_ith   ith_i  vss  5f
+cw_iw    iw_i   vss  5f
+cw_core  core_i vss  5f
+cw_outi  out_i  vss  5f
+cw_vr    vr     vss  10f
 cw_out   out   vss  2f
 
 .ends senseamp

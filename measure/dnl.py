@@ -10,14 +10,18 @@ from typing import NamedTuple
 
 import numpy as np
 
-from measure.thresholds import SweepError, read_sweep, upward_threshold
+from measure.thresholds import NA_PER_AMP, SweepError, read_sweep, upward_threshold
 
-# The bench writes one up sweep for each code, named as below, that rises in
-# coarse steps to a knee and in fine steps past the edge. An edge that falls
-# among the coarse steps would still interpolate to a plausible value, so it
-# is refused.
+# The bench writes the slow part of one up ramp for each code, named as
+# below, from its knee to its top. An edge less than 0.8 nA above the knee
+# still carries lag from the fast part, and one between saved points far
+# apart still interpolates to a plausible value, so both are refused. The
+# time step shrinks toward a flip, and at 0.25 nA/ms the saved points lie
+# under 2 pA apart over the last 25 pA below the edge.
 CODES       = (0, 15, 16, 31)
 FILE        = "dnl_code{code}.dat"
+APPROACH_PA = 800.0
+NEAR_PA     = 25.0
 MAX_STEP_PA = 2.5
 PA_PER_AMP  = 1e12
 
@@ -57,8 +61,16 @@ def edge(path, vdd):
     sweep = read_sweep(path)
     ith_na = upward_threshold(sweep, vdd)
 
+    current_pa = sweep.current * PA_PER_AMP
+    edge_pa = ith_na * PA_PER_AMP / NA_PER_AMP
+    approach_pa = edge_pa - current_pa[0]
+    if approach_pa < APPROACH_PA:
+        raise SweepError(f"{path}: the sweep starts {approach_pa:.1f} pA below the edge, "
+                         f"less than {APPROACH_PA:g} pA")
+
+    near = int(np.flatnonzero(current_pa <= edge_pa - NEAR_PA)[-1])
     first_high = int(np.argmax(sweep.out > vdd / 2))
-    step_pa = (sweep.current[first_high] - sweep.current[first_high - 1]) * PA_PER_AMP
+    step_pa = np.diff(current_pa[near:first_high + 1]).max()
     if step_pa > MAX_STEP_PA:
         raise SweepError(f"{path}: the sweep steps by {step_pa:.1f} pA at the edge, "
                          f"more than {MAX_STEP_PA:g} pA")

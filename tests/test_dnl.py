@@ -35,11 +35,14 @@ TOLERANCE = 1e-6
 # Synthetic sweeps
 # ---------------------------------------------------------------------------
 
-# As the bench writes them: coarse steps up to a knee 50.3 pA below the edge,
-# then fine steps. Out is a linear ramp centred on the edge, three fine steps
-# wide, with rails symmetric about vdd/2, so linear interpolation at vdd/2
-# returns the edge exactly.
-COARSE = 0.1
+# As the bench writes them: the slow part of the ramp from 1 nA below the
+# edge, in steps of 12.5 pA (50 us at 0.25 nA/ms) up to 50.3 pA below the
+# edge, then in fine steps, as the time step shrinks toward the flip. Out is
+# a linear ramp centred on the edge, three fine steps wide, with rails
+# symmetric about vdd/2, so linear interpolation at vdd/2 returns the edge
+# exactly.
+START  = 1.0
+COARSE = 0.0125
 FINE   = 0.002
 BELOW  = 0.0503
 ABOVE  = 0.0801
@@ -47,11 +50,11 @@ RAMP   = 0.006
 RAIL   = 0.004
 
 
-def grid(edge, below=BELOW, above=ABOVE):
+def grid(edge, below=BELOW, above=ABOVE, start=START):
     knee = edge - below
-    steps = int(np.ceil(knee / COARSE))
+    steps = int(np.ceil((start - below) / COARSE))
     points = int(np.ceil((below + above) / FINE))
-    approach = np.linspace(0.0, knee, steps + 1)
+    approach = np.linspace(edge - start, knee, steps + 1)
     window = knee + FINE * np.arange(1, points + 1)
     return np.concatenate([approach, window])
 
@@ -182,6 +185,28 @@ def test_window_above_edge(tmp_path):
     write_sweep(tmp_path, 31, 4.0977, vdd, below=-0.02, above=0.1)
     with pytest.raises(SweepError, match=r"dnl_code31\.dat: the sweep steps by [0-9.]+ pA "
                                          r"at the edge, more than 2\.5 pA"):
+        linearity(tmp_path, vdd)
+
+
+# The fine steps must reach 25 pA below the edge.
+@pytest.mark.parametrize("below, refused", [(0.0263, False), (0.0237, True)],
+                         ids=["fine_from_26pA", "fine_from_24pA"])
+def test_fine_steps_near_edge(below, refused, tmp_path):
+    vdd = write_case(tmp_path, "a")
+    write_sweep(tmp_path, 15, 3.1868, vdd, below=below)
+    if refused:
+        with pytest.raises(SweepError, match=r"dnl_code15\.dat: the sweep steps by 1[0-9.]+ pA "
+                                             r"at the edge, more than 2\.5 pA"):
+            linearity(tmp_path, vdd)
+    else:
+        assert linearity(tmp_path, vdd).ith_code15_na == near(3.1868)
+
+
+def test_edge_near_start(tmp_path):
+    vdd = write_case(tmp_path, "a")
+    write_sweep(tmp_path, 16, 3.2391, vdd, start=0.7)
+    with pytest.raises(SweepError, match=r"dnl_code16\.dat: the sweep starts 700\.0 pA below "
+                                         r"the edge, less than 800 pA"):
         linearity(tmp_path, vdd)
 
 

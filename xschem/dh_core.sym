@@ -23,11 +23,11 @@ L 7 -100 -40 -120 -40 {}
 B 5 -122.5 -42.5 -117.5 -37.5 {name=vss dir=inout}
 T {vss} -95 -46 0 0 0.2 0.2 {}
 L 7 -100 -20 -120 -20 {}
-B 5 -122.5 -22.5 -117.5 -17.5 {name=vbn dir=in}
-T {vbn} -95 -26 0 0 0.2 0.2 {}
+B 5 -122.5 -22.5 -117.5 -17.5 {name=core_i dir=inout}
+T {core_i} -95 -26 0 0 0.2 0.2 {}
 L 7 -100 0 -120 0 {}
-B 5 -122.5 -2.5 -117.5 2.5 {name=vbnc dir=in}
-T {vbnc} -95 -6 0 0 0.2 0.2 {}
+B 5 -122.5 -2.5 -117.5 2.5 {name=vr dir=in}
+T {vr} -95 -6 0 0 0.2 0.2 {}
 L 7 -100 20 -120 20 {}
 B 5 -122.5 17.5 -117.5 22.5 {name=n0 dir=inout}
 T {n0} -95 14 0 0 0.2 0.2 {}

@@ -20,11 +20,11 @@ L 7 -100 -50 -120 -50 {}
 B 5 -122.5 -52.5 -117.5 -47.5 {name=vss dir=inout}
 T {vss} -95 -56 0 0 0.2 0.2 {}
 L 7 -100 -30 -120 -30 {}
-B 5 -122.5 -32.5 -117.5 -27.5 {name=vbn dir=inout}
-T {vbn} -95 -36 0 0 0.2 0.2 {}
+B 5 -122.5 -32.5 -117.5 -27.5 {name=iw_i dir=inout}
+T {iw_i} -95 -36 0 0 0.2 0.2 {}
 L 7 -100 -10 -120 -10 {}
-B 5 -122.5 -12.5 -117.5 -7.5 {name=vbnc dir=in}
-T {vbnc} -95 -16 0 0 0.2 0.2 {}
+B 5 -122.5 -12.5 -117.5 -7.5 {name=vr dir=inout}
+T {vr} -95 -16 0 0 0.2 0.2 {}
 L 7 -100 10 -120 10 {}
 B 5 -122.5 7.5 -117.5 12.5 {name=w0 dir=in}
 T {w0} -95 4 0 0 0.2 0.2 {}

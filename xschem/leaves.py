@@ -4,16 +4,50 @@
 
 from dataclasses import dataclass
 
-# Every NMOS current unit is one 62.5 pA finger (w 0.2 um) of a 12-high stack
-# of l = 10 um devices, so reference, sinks and bits share one geometry and
-# the ratios hold. The kit's long-channel NMOS has a low threshold, and only
-# the 120 um stack brings the unit's gate to about 0.1 V at 62.5 pA.
-STACK      = 12
-UNIT_W     = 0.2
-UNIT_L     = 10.0
+# Every NMOS current source is a series stack of minimum-length devices: a
+# stack keeps the short device's threshold, so an off unit stays off at
+# fast_hot, where the kit's long-channel NMOS carries a whole unit at Vgs = 0
+# (doc/failures.rst, item 3).
+#
+# The ith_dac unit, 62.5 pA, is one 1.6 um finger of a 170-high stack of
+# 0.13 um devices (35 um2 of gate). A 30-sample Monte Carlo of one stack at
+# tt, length draw included (make unit-mc), gave 1.9% for one unit, so the MSB
+# step gets about 0.12 LSB of sigma; the 120 x 1.4 um stack of the plan gave
+# 2.7% and 0.47 LSB at 3 sigma. The ratio of finger to stack height sets vbn:
+# 0.129 V at fast_hot (4.4 UT) and an off unit 7% of an on unit there.
+STACK      = 170
+UNIT_W     = 1.6
+UNIT_L     = 0.13
 
-# M3 and M6 see n0 at the fold, so they are eight minimum devices in series.
-SWITCH     = 8
+# Sources whose matching does not matter (the Iwidth bits, Igain, the
+# out_stage sinks, the bias distribution) use a 30-high stack of 0.3 um
+# fingers, 62.5 pA a finger, whose diode sits at the unit's voltage. Narrower
+# fingers have a lower threshold: 0.2 um fingers 20 high left the diode at
+# 107 mV at fast_hot, under 4 UT.
+SHORT      = 30
+SHORT_W    = 0.3
+
+# M6 and M3 see n0 at the fold (about 90 mV at 0.95 Ith,high). M3 may carry
+# 250 pA there: 16 minimum devices in series carry 145 pA at fast_hot. M6
+# must carry 16 pA or less, which 80 in series miss (28 pA at fast_hot), and
+# a transient stops where a stack of more than about 20 turns off. So M6 is
+# 16 in series, and the clamp MK6 holds its source near vr less a threshold
+# while it is off, which puts its gate below its source at the fold.
+M6_STACK   = 16
+M3_STACK   = 16
+
+# A gate-line switch is a 2-high stack of 0.3/0.13 um devices. The pair of a
+# bit leaves exactly one stack off across the bias line in either state, so
+# its leakage (about 30 pA at fast_hot) does not follow the code. The drivers run from vr, about 0.4 V above vbn, so that
+# an on switch has about 0.4 V across its oxide and injects no gate current
+# worth a unit into vbn.
+SWITCH     = 2
+DRIVER     = 4
+
+# Cascodes are 4-high stacks of 0.13 um devices, 0.15 um wide per nA. A
+# long-channel cascode sits near Vgs = 0 at fast_hot and gives no headroom.
+CASCODE    = 4
+CASCODE_W  = 0.15
 
 
 @dataclass
@@ -43,16 +77,49 @@ class Device:
 
 
 def units(name, drain, gate, count, reason):
+    """count ith_dac units of 62.5 pA, one stack instance."""
     return Device(name, "nmos", drain, gate, "vss", "vss", UNIT_W * count, UNIT_L,
                   ng=count, stack=STACK, reason=reason)
 
 
-def bit_switches(bit, line, control, reason_on, reason_off):
+def short(name, drain, gate, count, reason):
+    """count 62.5 pA fingers of the short stack, one instance."""
+    return Device(name, "nmos", drain, gate, "vss", "vss", SHORT_W * count, UNIT_L,
+                  ng=count, stack=SHORT, reason=reason)
+
+
+def bit_switches(bit, line, bias, control):
+    """Gate line of one bit tied to the block's bias line or to vss."""
+    on, off = f"on{bit}", f"off{bit}"
     return [
-        Device(f"MS{bit}N", "nmos", "vbn", control, line, "vss", 0.15, 0.13,
-               reason=reason_on),
-        Device(f"MS{bit}P", "pmos", "vss", control, line, "vbnc", 1.5, 0.13,
-               reason=reason_off),
+        Device(f"MS{bit}", "nmos", bias, on, line, "vss", 0.3, 0.13, stack=SWITCH,
+               reason="gate line to the bias line; 0.24 V on at fast_hot still passes the gate current of 16 units within 0.1 mV"),
+        Device(f"MF{bit}", "nmos", line, off, "vss", "vss", 0.3, 0.13, stack=SWITCH,
+               reason="gate line to vss; the same stack, so the off one of the pair leaks alike"),
+        Device(f"MA{bit}P", "pmos", off, control, "vr", "vr", 0.15, 0.13, stack=DRIVER,
+               reason="first inverter on vr; four high, so its leakage does not pull vr down at fast_hot"),
+        Device(f"MA{bit}N", "nmos", off, control, "vss", "vss", 0.15, 0.13, stack=DRIVER,
+               reason="first inverter on vr, stacked"),
+        Device(f"MB{bit}P", "pmos", on, off, "vr", "vr", 0.15, 0.13, stack=DRIVER,
+               reason="second inverter on vr, stacked"),
+        Device(f"MB{bit}N", "nmos", on, off, "vss", "vss", 0.15, 0.13, stack=DRIVER,
+               reason="second inverter on vr, stacked"),
+    ]
+
+
+def pmos_copy(name, drain, nanoamps, reason):
+    """Copy of vbp in 0.5/10 um fingers, 1 nA for each um."""
+    return Device(name, "pmos", drain, "vbp", "vdd", "vdd", nanoamps, 10, ng=round(2 * nanoamps),
+                  reason=f"{nanoamps:g} nA {reason}")
+
+
+def cascoded_diode(prefix, bias_in, line, fingers, cascode_w, reason):
+    """Self-cascoded short-stack diode: gate line `line`, cascode line `bias_in`."""
+    return [
+        Device(f"{prefix}C", "nmos", bias_in, bias_in, line, "vss", cascode_w, 0.13, stack=CASCODE,
+               reason="cascode diode, 0.15 um per nA, sets the cascode line"),
+        Device(f"{prefix}D", "nmos", line, line, "vss", "vss",
+               SHORT_W * fingers, UNIT_L, ng=fingers, stack=SHORT, reason=reason),
     ]
 
 
@@ -79,68 +146,93 @@ IN_MIRROR = Leaf("in_mirror", ["vdd", "iin", "n0"], [
 # bias_dist
 # ---------------------------------------------------------------------------
 
-BIAS_DIST = Leaf("bias_dist", ["vdd", "vss", "iref", "vbn", "vbnc", "vbp"], [
-    Device("MRC", "nmos", "iref", "iref", "vbn", "vss", 1, 1,
-           reason="diode on top, 5 nA/um like every cascode"),
-    units("MREF", "vbn", "vbn", 80, "80 units take the 5 nA reference"),
-    Device("MPB", "pmos", "vbp", "vbp", "vdd", "vdd", 2.5, 10,
-           reason="vbp diode for 2.5 nA sources"),
-    units("MPN", "vbp", "vbn", 40, "2.5 nA into the vbp diode, no cascode so it starts from vbn alone"),
-    Device("MPC", "pmos", "vbnc", "vbp", "vdd", "vdd", 2.5, 10,
-           reason="2.5 nA for the cascode bias"),
-    Device("MCC", "nmos", "vbnc", "vbnc", "ycas", "vss", 0.5, 1,
-           reason="replica of MRC at 2.5 nA"),
-    units("MCD", "ycas", "ycas", 40, "replica of MREF at 2.5 nA, so vbnc tracks iref"),
-], "cascoded NMOS reference diode from iref and the vbp and vbnc lines")
+# iref sinks into a short-stack diode; one NMOS copy sets the PMOS diode vbp,
+# and PMOS copies of vbp feed each NMOS block's own diode, so no block's gate
+# load sits on another's line. vr is a diode on a replica of the blocks' gate
+# line, about 0.4 V above it, and powers the switch drivers of both DACs.
+BIAS_DIST = Leaf("bias_dist", ["vdd", "vss", "iref", "vr", "ith_i", "iw_i", "core_i", "out_i"], [
+    Device("MRC", "nmos", "iref", "iref", "vbr", "vss", 0.75, 0.13, stack=CASCODE,
+           reason="cascode diode on top, 0.15 um per nA like every cascode"),
+    Device("MRD", "nmos", "vbr", "vbr", "vss", "vss", SHORT_W * 80, UNIT_L, ng=80, stack=SHORT,
+           reason="80 fingers take the 5 nA reference; gate line vbr"),
+    Device("MPC", "nmos", "vbp", "iref", "xp", "vss", 0.375, 0.13, stack=CASCODE,
+           reason="cascode of the vbp copy, 2.5 nA"),
+    Device("MPN", "nmos", "xp", "vbr", "vss", "vss", SHORT_W * 40, UNIT_L, ng=40, stack=SHORT,
+           reason="2.5 nA into the vbp diode"),
+    Device("MPB", "pmos", "vbp", "vbp", "vdd", "vdd", 2.5, 10, ng=5,
+           reason="vbp diode at 2.5 nA; every copy is made of the same 0.5/10 um fingers"),
+    pmos_copy("MPI", "ith_i", 5, "into the ith_dac diode"),
+    pmos_copy("MPW", "iw_i", 1, "into the iw_dac diode"),
+    pmos_copy("MPG", "core_i", 2.5, "into the dh_core diode"),
+    pmos_copy("MPO", "out_i", 2.5, "into the out_stage diode"),
+    pmos_copy("MPR", "vr", 2.5, "for vr and the leakage of its drivers"),
+    Device("MRV", "nmos", "vr", "vr", "xv", "vss", 0.15, 0.13, stack=40,
+           reason="diode at 100 times the unit's density, 0.28 to 0.58 V above the line"),
+    Device("MRW", "nmos", "xv", "xv", "vss", "vss", SHORT_W * 40, UNIT_L, ng=40, stack=SHORT,
+           reason="replica of a block's gate line at 2.5 nA"),
+], "iref diode, vbp and PMOS copies for each NMOS block, and the switch driver rail vr")
 
 # ---------------------------------------------------------------------------
 # ith_dac
 # ---------------------------------------------------------------------------
 
-ITH_DAC_DEVICES = [units("MB", "n0", "vbn", 40, "2.5 nA base, no cascode so the n0 fold stays low")]
+# The diode takes ith_i (5 nA) in 80 units of the array; the base and the
+# bits copy it through the shield MSH, which stays in triode at the fold and
+# holds the unit drains near 0.3 V when n0 is high (gate current of the unit
+# drains would otherwise flow at 1.3 V).
+ITH_DAC_DEVICES = [
+    units("MD", "vbn", "vbn", 80, "reference diode, 5 nA; Vds = vbn, 0.13 V or more"),
+    units("MB", "nd", "vbn", 40, "2.5 nA base"),
+    Device("MSH", "nmos", "n0", "vr", "nd", "vss", 1, 0.13,
+           reason="shield: triode at the fold, a few mV; limits nd to vr less a threshold when n0 is high"),
+]
 for bit in range(5):
-    ITH_DAC_DEVICES.append(units(f"MU{bit}", "n0", f"g{bit}", 2 ** bit,
+    ITH_DAC_DEVICES.append(units(f"MU{bit}", "nd", f"g{bit}", 2 ** bit,
                                  f"{2 ** bit} x 62.5 pA, switched at its gates"))
-    ITH_DAC_DEVICES += bit_switches(bit, f"g{bit}", f"t{bit}",
-                                    "gate line to vbn, its gate current goes to the bias line",
-                                    "gate line to vss when the bit is low, n-well on vbnc, the block's highest line")
-ITH_DAC = Leaf("ith_dac", ["vss", "vbn", "vbnc", "t0", "t1", "t2", "t3", "t4", "n0"],
-               ITH_DAC_DEVICES, "Ithresh sink of n0, 2.5 nA plus code x 62.5 pA")
+    ITH_DAC_DEVICES += bit_switches(bit, f"g{bit}", "vbn", f"t{bit}")
+ITH_DAC = Leaf("ith_dac", ["vss", "ith_i", "vr", "t0", "t1", "t2", "t3", "t4", "n0"],
+               ITH_DAC_DEVICES, "Ithresh sink of n0, 2.5 nA plus code x 62.5 pA, with its own diode")
+# ith_i is the diode's own node
+for device in ITH_DAC.devices:
+    for field in ("drain", "gate", "source"):
+        if getattr(device, field) == "vbn":
+            setattr(device, field, "ith_i")
 
 # ---------------------------------------------------------------------------
 # iw_dac
 # ---------------------------------------------------------------------------
 
-IW_DAC_DEVICES = [
-    Device("MC", "nmos", "nfb", "vbnc", "xw", "vss", 0.4, 1,
-           reason="cascode at 5 nA/um for the 2 nA setting"),
-    units("MB", "xw", "vbn", 16, "1.0 nA base"),
+IW_DAC_DEVICES = cascoded_diode("MR", "iw_i", "vbw", 16, 0.15, "1 nA diode, 16 fingers") + [
+    Device("MC", "nmos", "nfb", "iw_i", "xw", "vss", 0.3, 0.13, stack=CASCODE,
+           reason="cascode, 0.15 um per nA at the 2 nA setting"),
+    short("MB", "xw", "vbw", 16, "1.0 nA base"),
 ]
 for bit in range(3):
-    IW_DAC_DEVICES.append(units(f"MU{bit}", "xw", f"g{bit}", 4 * 2 ** bit,
+    IW_DAC_DEVICES.append(short(f"MU{bit}", "xw", f"g{bit}", 4 * 2 ** bit,
                                 f"{2 ** bit} x 0.25 nA, switched at its gates"))
-    IW_DAC_DEVICES += bit_switches(bit, f"g{bit}", f"w{bit}",
-                                   "gate line to vbn",
-                                   "gate line to vss, n-well on vbnc")
-IW_DAC = Leaf("iw_dac", ["vss", "vbn", "vbnc", "w0", "w1", "w2", "nfb"],
-              IW_DAC_DEVICES, "cascoded Iwidth sink, 1.0 nA plus code x 0.25 nA")
+    IW_DAC_DEVICES += bit_switches(bit, f"g{bit}", "vbw", f"w{bit}")
+IW_DAC = Leaf("iw_dac", ["vss", "iw_i", "vr", "w0", "w1", "w2", "nfb"],
+              IW_DAC_DEVICES, "cascoded Iwidth sink, 1.0 nA plus code x 0.25 nA, with its own diode")
 
 # ---------------------------------------------------------------------------
 # dh_core
 # ---------------------------------------------------------------------------
 
-DH_CORE = Leaf("dh_core", ["vdd", "vss", "vbn", "vbnc", "n0", "nfb", "outp"], [
+DH_CORE = Leaf("dh_core", ["vdd", "vss", "core_i", "vr", "n0", "nfb", "outp"], [
     Device("M4", "pmos", "outp", "outp", "vdd", "vdd", 5, 10,
            reason="Igain diode, copied by out_stage"),
-    Device("M3", "nmos", "outp", "n0", "x3", "vss", 0.15, 0.13, stack=SWITCH,
-           reason="eight in series keep its current at the fold to pA"),
-    Device("M5C", "nmos", "x3", "vbnc", "x5", "vss", 1, 1,
+    Device("M3", "nmos", "outp", "n0", "x3", "vss", 0.15, 0.13, stack=M3_STACK,
+           reason="16 in series carry 145 pA at the fold at fast_hot"),
+    Device("M5C", "nmos", "x3", "core_i", "x5", "vss", 0.75, 0.13, stack=CASCODE,
            reason="cascode of the Igain sink"),
-    units("M5", "x5", "vbn", 80, "Igain 5 nA"),
+    short("M5", "x5", "vbg", 80, "Igain 5 nA, twice the diode"),
+] + cascoded_diode("MG", "core_i", "vbg", 40, 0.375, "2.5 nA diode, 40 fingers") + [
     Device("M7", "pmos", "f7", "f7", "vdd", "vdd", 5, 10,
            reason="Iwidth diode, matched to M9"),
-    Device("M6", "nmos", "f7", "n0", "nfb", "vss", 0.15, 0.13, stack=SWITCH,
-           reason="eight in series keep its current at the fold to pA"),
+    Device("M6", "nmos", "f7", "n0", "nfb", "vss", 0.15, 0.13, stack=M6_STACK,
+           reason="16 in series, off by its clamped source at the fold"),
+    Device("MK6", "nmos", "vdd", "vr", "nfb", "vss", 0.15, 0.13, stack=CASCODE,
+           reason="clamp: feeds the Iwidth sink while M6 is off; off once M6 lifts nfb"),
     Device("M9", "pmos", "n0", "f7", "vdd", "vdd", 5, 10,
            reason="feeds Iwidth back into n0"),
 ], "dual-Heaviside core, output branch M3 to M5 and feedback branch M6, M7, M9")
@@ -151,24 +243,28 @@ DH_CORE = Leaf("dh_core", ["vdd", "vss", "vbn", "vbnc", "n0", "nfb", "outp"], [
 
 def starved_inverter(prefix, node_in, node_out):
     return [
-        Device(f"{prefix}S", "pmos", f"{prefix.lower()}p", "vbp", "vdd", "vdd", 2.5, 10,
+        Device(f"{prefix}S", "pmos", f"{prefix.lower()}p", "vbq", "vdd", "vdd", 2.5, 10,
                reason="2.5 nA source limit"),
         Device(f"{prefix}P", "pmos", node_out, node_in, f"{prefix.lower()}p", "vdd", 0.3, 0.13,
                reason="small switch"),
         Device(f"{prefix}N", "nmos", node_out, node_in, f"{prefix.lower()}n", "vss", 0.15, 0.13,
                reason="small switch"),
-        units(f"{prefix}K", f"{prefix.lower()}n", "vbn", 40, "2.5 nA sink limit"),
+        short(f"{prefix}K", f"{prefix.lower()}n", "vbo", 40, "2.5 nA sink limit"),
     ]
 
 
-OUT_STAGE = Leaf("out_stage", ["vdd", "vss", "outp", "vbn", "vbnc", "vbp", "out"], [
+OUT_STAGE = Leaf("out_stage", ["vdd", "vss", "outp", "out_i", "out"], [
     Device("MO1", "pmos", "ns", "outp", "vdd", "vdd", 5, 10,
            reason="copy of Igain, matched to M4"),
-    Device("MOC", "nmos", "ns", "vbnc", "xo", "vss", 0.5, 1,
+    Device("MOC", "nmos", "ns", "out_i", "xo", "vss", 0.375, 0.13, stack=CASCODE,
            reason="cascode of the sink"),
-    units("MOS", "xo", "vbn", 40, "2.5 nA sink, half of Igain"),
+    short("MOS", "xo", "vbo", 40, "2.5 nA sink, half of Igain"),
+] + cascoded_diode("MR", "out_i", "vbo", 40, 0.375, "2.5 nA diode, 40 fingers") + [
+    short("MQN", "vbq", "vbo", 40, "2.5 nA into the block's own PMOS diode"),
+    Device("MQP", "pmos", "vbq", "vbq", "vdd", "vdd", 2.5, 10,
+           reason="PMOS line of the starved sources, kept off the shared vbp"),
 ] + starved_inverter("MI1", "ns", "nb") + starved_inverter("MI2", "nb", "out"),
-    "Igain copy against a 2.5 nA sink and two current-starved inverters")
+    "Igain copy against a 2.5 nA sink and two current-starved inverters, with its own diode")
 
 LEAVES = [IN_MIRROR, BIAS_DIST, ITH_DAC, IW_DAC, DH_CORE, OUT_STAGE]
 

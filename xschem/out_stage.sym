@@ -12,30 +12,24 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -100 -60 100 -60 {}
-L 4 -100 60 100 60 {}
-L 4 -100 -60 -100 60 {}
-L 4 100 -60 100 60 {}
-L 7 -100 -50 -120 -50 {}
-B 5 -122.5 -52.5 -117.5 -47.5 {name=vdd dir=inout}
-T {vdd} -95 -56 0 0 0.2 0.2 {}
+L 4 -100 -40 100 -40 {}
+L 4 -100 40 100 40 {}
+L 4 -100 -40 -100 40 {}
+L 4 100 -40 100 40 {}
 L 7 -100 -30 -120 -30 {}
-B 5 -122.5 -32.5 -117.5 -27.5 {name=vss dir=inout}
-T {vss} -95 -36 0 0 0.2 0.2 {}
+B 5 -122.5 -32.5 -117.5 -27.5 {name=vdd dir=inout}
+T {vdd} -95 -36 0 0 0.2 0.2 {}
 L 7 -100 -10 -120 -10 {}
-B 5 -122.5 -12.5 -117.5 -7.5 {name=outp dir=in}
-T {outp} -95 -16 0 0 0.2 0.2 {}
+B 5 -122.5 -12.5 -117.5 -7.5 {name=vss dir=inout}
+T {vss} -95 -16 0 0 0.2 0.2 {}
 L 7 -100 10 -120 10 {}
-B 5 -122.5 7.5 -117.5 12.5 {name=vbn dir=in}
-T {vbn} -95 4 0 0 0.2 0.2 {}
+B 5 -122.5 7.5 -117.5 12.5 {name=outp dir=in}
+T {outp} -95 4 0 0 0.2 0.2 {}
 L 7 -100 30 -120 30 {}
-B 5 -122.5 27.5 -117.5 32.5 {name=vbnc dir=in}
-T {vbnc} -95 24 0 0 0.2 0.2 {}
-L 7 -100 50 -120 50 {}
-B 5 -122.5 47.5 -117.5 52.5 {name=vbp dir=in}
-T {vbp} -95 44 0 0 0.2 0.2 {}
-L 7 100 -50 120 -50 {}
-B 5 117.5 -52.5 122.5 -47.5 {name=out dir=out}
-T {out} 95 -56 0 1 0.2 0.2 {}
-T {@symname} 0 -90 0 0 0.3 0.3 {hcenter=true}
-T {@name} -100 -110 0 0 0.2 0.2 {}
+B 5 -122.5 27.5 -117.5 32.5 {name=out_i dir=inout}
+T {out_i} -95 24 0 0 0.2 0.2 {}
+L 7 100 -30 120 -30 {}
+B 5 117.5 -32.5 122.5 -27.5 {name=out dir=out}
+T {out} 95 -36 0 1 0.2 0.2 {}
+T {@symname} 0 -70 0 0 0.3 0.3 {hcenter=true}
+T {@name} -100 -90 0 0 0.2 0.2 {}

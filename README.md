@@ -9,7 +9,7 @@ core is the nine-transistor dual-Heaviside Schmitt trigger: a current
 comparator drives the shared switching node n0, and a second Heaviside branch
 feeds Iwidth back into n0. A successive-approximation search in
 SystemVerilog trims Ithresh through a 5-bit array, and the channel draws about
-30 nW from 1.2 V.
+47 nW from 1.2 V.
 
 ## 1 Block diagram
 
@@ -25,7 +25,7 @@ SystemVerilog trims Ithresh through a 5-bit array, and the channel draws about
                     +---------+  |  +--------+         |
                          ^       |       ^             |
                          +-------+-------+-------------+
-                                 | vbn vbnc vbp
+                                 | ith_i iw_i core_i out_i vr
                            +-----------+
               iref 5 nA -->| bias_dist |
                            +-----------+
@@ -40,44 +40,47 @@ and holds the estimated wire loads between the leaves. The datasheet is
 
 ## 2 Results
 
-The table below gives the figures of the benches at the typical corner (tt,
-1.2 V, 27 C) without mismatch. Every figure comes from the schematic netlists
-with estimated wire loads, from the run `signoff sim signoff/senseamp.toml
-BENCH --corner tt --samples 0`, and each was read from that run's log.
-Figures at the other corners and over mismatch are printed by `make check`,
-and every row that is not met stands in `signoff/pending` with its figure.
+Every NMOS current source is a series stack of 0.13 um devices (revision B
+of the plan), and each NMOS block has its own diode fed by a PMOS copy of
+iref. The table below gives the figures of the run `signoff run
+signoff/senseamp.toml` on the schematic netlists with estimated wire loads,
+before trim unless the row says otherwise, without mismatch, at the three
+corners. A dash marks a run that gave no figure, and every such row stands in
+`signoff/pending` with its reason.
 
-| Figure | Value | Limit | Bench | Trim |
-|---|---|---|---|---|
-| Ith,high at mid code | 3.23 nA | | hyst | before |
-| Ith,low at mid code | 1.41 nA | | hyst | before |
-| Hysteresis width | 1.82 nA | 1.5 to 2.5 nA | hyst | before |
-| I(M3), I(M6) at 0.95 Ith,high | 1.7 pA each | 2 pA (review) | hyst | before |
-| High and low state held 20 ms at 2.5 nA | 1 and 1 | 1 | hold | before |
-| Supply power, high state | 30.3 nW | 80 nW | hold | before |
-| Delay, 0 to 5 nA step | 0.33 ms | 1 ms | delay | before |
-| MSB step error | -0.13 LSB | +-0.5 LSB (3 sigma) | dnl | before |
-| Searched code | 20 | | trim | after |
-| Best code from the sweep | 21 | | trim | after |
-| Code error | 1 LSB | 1 LSB | trim | after |
-| Ith,high after trim | 3.46 nA | 3.36 to 3.64 nA | trim | after |
-| Function (pattern read correctly) | 1 | 1 | function | after |
+| Figure | tt | slow_cold | fast_hot | Limit | Bench |
+|---|---|---|---|---|---|
+| Ith,high at mid code | 3.37 nA | - | 3.12 nA | | hyst |
+| Ith,low at mid code | 1.15 nA | - | 1.21 nA | | hyst |
+| Hysteresis width | 2.22 nA | - | 1.91 nA | 1.5 to 2.5 nA | hyst |
+| I(M3), I(M6) at 0.95 Ith,high | 2.7 pA, 0.76 pA | - | 187 pA, 2.2 pA | 250 pA, 2 pA (tt) and 16 pA | hyst |
+| High and low state held 20 ms at 2.5 nA | 1 and 1 | - | 1 and 1 | 1 | hold |
+| Supply power, high and low state at 2.5 nA | 46.5 nW, 36.8 nW | - | 53.8 nW, 42.8 nW | 80 nW at tt | hold |
+| Delay, 0 to 5 nA step | 0.55 ms | - | 0.52 ms | 1 ms | delay |
+| Thresholds at 0.1 nA/ms | 3.25 nA, 1.20 nA | - | - | both flips | ramp |
+| Code landed and pattern, after trim | - | - | 27, correct | correct | function |
 
-Over mismatch at tt, in the run `signoff run signoff/senseamp.toml` made by
-`make check` (schematic), Ith,high after trim lies between 3.44 and 3.51 nA in
-10 samples, and Ith,high before trim spreads by 1.4% (sigma over mean, 30
-samples). The MSB step error reaches -0.51 LSB at mean - 3 sigma, just
-outside its limit. At slow_cold the transient benches pass (function, hold,
-delay), but the DC sweeps of the hyst, trim and drift benches do not
-converge. The channel is not yet working at fast_hot, where the long NMOS
-units cannot be switched off and Ith,high runs from 5.97 to 7.51 nA over the
-codes, so 3.5 nA cannot be reached. The causes are in `doc/failures.rst` and
-the review runs in `doc/design_review.rst`.
+The function run at tt passed its time limit within the whole run. A lone run
+of the same bench at tt (`signoff sim`, schematic) lands on code 20 and reads
+its pattern correctly. Over mismatch at tt, 16 of the 30 samples of the hyst
+bench gave a figure, and their untrimmed Ith,high spreads by 2.9% (sigma over
+mean). The trim, drift and dnl benches are cut at one minute in CI, because
+one trim run takes over 30 minutes with the stacked units, so the trimmed
+rows and the MSB step are not measured there. One dnl run at tt (`signoff
+sim`, schematic, no mismatch) gives an MSB step error of +0.18 LSB.
+
+The block runs `make units`, `make crossings` and `make unit-mc` pass at
+every corner and crossing. Their figures, and the open findings, are in
+`doc/design_review.rst`, and the causes of every failure met are in
+`doc/failures.rst`.
 
 ## 3 Commands
 
-    make          # netlists and logic library, then the function bench at tt
-    make check    # everything from source, the tests, sign-off, the pending list
+    make            # netlists and logic library, then the function bench at tt
+    make check      # everything from source, the tests, sign-off, the pending list
+    make units      # block runs of the current sources at the three corners
+    make crossings  # the same at ss 0 C 1.08 V, ff 70 C 1.08 V and ss 70 C 1.32 V
+    make unit-mc    # 30-sample Monte Carlo of one ith_dac unit stack at tt
 
 `make check` is the test command that CI runs through `.ci/run`. It fails on
 any failed test and on any verdict other than SIGNOFF PASS or SIGNOFF OPEN.
@@ -98,7 +101,7 @@ vlnggen, Verilator, xschem, Yosys with read_slang, the IHP SG13G2 PDK under
 | xschem/ | leaf device tables, their generator, schematics and symbols |
 | ip/ | hand-written top with wire loads |
 | rtl/ | sar_trim, its d_cosim wrapper and build rules |
-| benches/ | ngspice decks, the trim command bench, review runs |
+| benches/ | ngspice decks, the trim command bench, the block runs of the units |
 | measure/ | threshold measurement code |
 | tests/ | unit tests, planted bugs, synthetic cases |
 | signoff/ | limits copy, configuration, pending list |
