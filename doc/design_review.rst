@@ -74,7 +74,7 @@ not built yet.
      - minor
      - 4.096 kHz search clock, fine ramps only near each edge, a CPU budget
        per run.
-     - Run: one trim run takes over 30 minutes, one dnl run about 11 and one function run 14 to 17 minutes on a loaded machine, with about 1900 devices at 10 to 15 ms a Newton iteration. The locked rows ask for about 110 runs, so trim, drift and dnl are cut at one minute in CI, and the spec check of a whole run took 31 minutes on 8 cores. Open.
+     - Run: one trim run takes over 30 minutes, one dnl run about 11 and one function run 14 to 17 minutes on a loaded machine, with about 1900 devices at 10 to 15 ms a Newton iteration. The locked rows ask for about 110 runs, so trim, drift and dnl are cut at one minute in CI, and the CI run took 2833 s on 8 cores. Open.
    * - R8
      - The trim budget left out the input-settling term.
      - minor
@@ -120,7 +120,7 @@ not built yet.
        30-sample Monte Carlo of one stack with both draws.
      - Run (make unit-mc): sigma 1.97% for one unit and 0.65% for a 16-unit
        instance, 3 sigma of the MSB step 0.40 LSB estimated. The dnl bench
-       over 30 samples gives no figure in CI, where dnl is cut at one minute (B4). One dnl run at tt without mismatch gives +0.18 LSB.
+       over 30 samples gives no figure in CI, where dnl is cut at one minute (B4). Single dnl runs without mismatch give -0.015 LSB at tt, +0.036 LSB at slow_cold and -0.097 LSB at fast_hot, and three samples at tt span -0.13 to +0.22 LSB at mean +-3 sigma.
    * - B4
      - A trim run at fast_hot over its CPU budget.
      - serious

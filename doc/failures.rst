@@ -154,3 +154,14 @@ the gate current of 16 units with a drop of several millivolts. The vr diode
 is now a 40-device stack at a hundred times the unit's density, and the
 drivers are four devices high so that their leakage does not pull vr down.
 vr sits 0.28 V above ith_i at fast_hot and 0.58 V above it at slow_cold.
+
+15. Slow tail of the array current after a code change
+------------------------------------------------------
+
+The first ramp version of the dnl bench gave an MSB step error of +0.18 LSB
+at tt without mismatch. A code change leaves a slow tail in the array
+current: Ith,high at code 15 read 14 pA high 3.5 ms after a change from
+code 16, 6 pA after 6 ms and 1.6 pA after 13 ms. The dnl bench now waits
+8 ms after each change and gives -0.015 LSB at tt. The trim search applies
+each trial code for a few milliseconds, and whether the tail moves its
+decisions is not checked yet.

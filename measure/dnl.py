@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# dnl.py   Ithresh MSB step error from the dnl bench sweeps
+# dnl.py   Ithresh MSB step error from the dnl bench ramps
 # ---------------------------------------------------------------------------
 
 import argparse
@@ -16,12 +16,13 @@ from measure.thresholds import NA_PER_AMP, SweepError, read_sweep, upward_thresh
 # below, from its knee to its top. An edge less than 0.8 nA above the knee
 # still carries lag from the fast part, and one between saved points far
 # apart still interpolates to a plausible value, so both are refused. The
-# time step shrinks toward a flip, and at 0.25 nA/ms the saved points lie
-# under 2 pA apart over the last 25 pA below the edge.
+# time step shrinks toward a flip, so at 0.25 nA/ms the saved points lie
+# under 1.2 pA apart over the last 10 pA below the edge at tt, slow_cold and
+# fast_hot, and 3.4 pA apart over the last 25 pA.
 CODES       = (0, 15, 16, 31)
 FILE        = "dnl_code{code}.dat"
 APPROACH_PA = 800.0
-NEAR_PA     = 25.0
+NEAR_PA     = 10.0
 MAX_STEP_PA = 2.5
 PA_PER_AMP  = 1e12
 
@@ -111,7 +112,7 @@ def main(argv=None):
         prog="python3 -m measure.dnl",
         description="Ith,high in nA at Ithresh codes 0, 15, 16 and 31, the average "
                     "step and the MSB step error in average steps, from the "
-                    "dnl_code*.dat sweeps in FOLDER.")
+                    "dnl_code*.dat ramps in FOLDER.")
     parser.add_argument("folder", metavar="FOLDER")
     parser.add_argument("--vdd", help="supply in V, by default $SIGNOFF_VDD")
     args = parser.parse_args(argv)

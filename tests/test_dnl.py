@@ -188,9 +188,9 @@ def test_window_above_edge(tmp_path):
         linearity(tmp_path, vdd)
 
 
-# The fine steps must reach 25 pA below the edge.
-@pytest.mark.parametrize("below, refused", [(0.0263, False), (0.0237, True)],
-                         ids=["fine_from_26pA", "fine_from_24pA"])
+# The fine steps must reach 10 pA below the edge.
+@pytest.mark.parametrize("below, refused", [(0.0113, False), (0.0087, True)],
+                         ids=["fine_from_11pA", "fine_from_9pA"])
 def test_fine_steps_near_edge(below, refused, tmp_path):
     vdd = write_case(tmp_path, "a")
     write_sweep(tmp_path, 15, 3.1868, vdd, below=below)

@@ -67,7 +67,9 @@ bench gave a figure, and their untrimmed Ith,high spreads by 2.9% (sigma over
 mean). The trim, drift and dnl benches are cut at one minute in CI, because
 one trim run takes over 30 minutes with the stacked units, so the trimmed
 rows and the MSB step are not measured there. One dnl run at tt (`signoff
-sim`, schematic, no mismatch) gives an MSB step error of +0.18 LSB.
+sim`, schematic, no mismatch) gives an MSB step error of -0.015 LSB at tt,
++0.036 LSB at slow_cold and -0.097 LSB at fast_hot, in 6 to 18 minutes of CPU
+each. The whole CI run took 2833 s on 8 cores.
 
 The block runs `make units`, `make crossings` and `make unit-mc` pass at
 every corner and crossing. Their figures, and the open findings, are in
