@@ -163,5 +163,6 @@ at tt without mismatch. A code change leaves a slow tail in the array
 current: Ith,high at code 15 read 14 pA high 3.5 ms after a change from
 code 16, 6 pA after 6 ms and 1.6 pA after 13 ms. The dnl bench now waits
 8 ms after each change and gives -0.015 LSB at tt. The trim search applies
-each trial code for a few milliseconds, and whether the tail moves its
+each trial code for a few milliseconds. One trim run at tt outside CI lands
+on code 20 against a best code of 17, and whether the tail moves its
 decisions is not checked yet.
