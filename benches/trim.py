@@ -18,10 +18,12 @@ from measure.thresholds import SweepError, upward_threshold  # noqa: E402
 
 CODES       = 32
 TARGET_NA   = 3.5
-LSB_NA      = 0.0625
-EXTRA_RAMPS = 4
 TRIM_TEMP   = 27
 DRIFT_TEMPS = (0, 70)
+
+# Code choice: nominal step for the first guess, and ramps after the search
+LSB_NA      = 0.0625
+EXTRA_RAMPS = 4
 
 # Times in s, currents in A, rates in A/s
 SEARCH_END  = 42e-3
@@ -35,6 +37,7 @@ SLOW_RATE   = 0.25e-6
 
 MARKER      = "@@trim"
 ARRAY       = "@n.xdut.xith.xmsh.nsg13_lv_nmos[ids]"
+SAVED       = f"v(out) v(half) i(vmeas) {ARRAY} v(t4_a) v(t3_a) v(t2_a) v(t1_a) v(t0_a) v(done_a)"
 OPTIONS     = "method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-18 gminsteps=0 itl4=100 trtol=1"
 
 # ---------------------------------------------------------------------------
@@ -186,6 +189,9 @@ def printed(lines, name):
 # Analyses
 # ---------------------------------------------------------------------------
 
+# Every ramp crosses the whole slow window, whatever code it is at. The slow
+# part costs about 20 time points a millisecond, far less than the second
+# supply ramp that a narrow window around a wrong guess would need.
 def ramp(start, base):
     """Input held at base until start, fast to SLOW_FROM, then slow to SLOW_TO."""
     fast_end = start + (SLOW_FROM - base) / FAST_RATE
@@ -200,18 +206,18 @@ def hold_code(code, vdd):
     return [f"alter @vt{bit}f[pwl] = [ 0 0 1e-3 {vdd if code >> bit & 1 else 0} ]" for bit in range(5)]
 
 
-def threshold(session, folder, name, stop, vdd):
+def read_ramp(session, folder, name, stop, vdd):
+    # Array current at the top of the ramp, with the cell high
     lines = session.run(f"wrdata {name} i(vmeas) v(out)",
                         f"meas tran array find {ARRAY} at={stop:.9g}")
     return upward_threshold(folder / name, vdd), printed(lines, "array") * 1e9
 
 
+# The up-ramp at the searched code runs in the transient of the search, with
+# the logic holding the code, which saves one supply ramp (about 2300 points).
 def search(session, folder, name_of, vdd):
-    """Search by the logic, then the up-ramp at the code it holds."""
     setup, stop = ramp(SEARCH_END, 0)
     lines = session.run(
-        f"save v(out) v(half) i(vmeas) {ARRAY} v(t4_a) v(t3_a) v(t2_a) v(t1_a) v(t0_a) v(done_a)",
-        "set numdgt=15",
         setup,
         f"tran 10u {stop:.9g} {SEARCH_END:.9g} 50u",
         "let end_time = time[length(time) - 1]",
@@ -225,7 +231,7 @@ def search(session, folder, name_of, vdd):
     if printed(lines, "done_end") < vdd / 2:
         raise RuntimeError("the search did not finish (done low at the end)")
     print(f"search_code {code}", file=sys.stderr)
-    return code, threshold(session, folder, name_of(code), stop, vdd)
+    return code, read_ramp(session, folder, name_of(code), stop, vdd)
 
 
 def ramp_at(session, folder, name, code, vdd):
@@ -237,7 +243,7 @@ def ramp_at(session, folder, name, code, vdd):
         setup,
         f"tran 10u {stop:.9g} {SETTLE:.9g} 50u",
     )
-    return threshold(session, folder, name, stop, vdd)
+    return read_ramp(session, folder, name, stop, vdd)
 
 
 # ---------------------------------------------------------------------------
@@ -287,9 +293,10 @@ def describe(ith):
 # Benches
 # ---------------------------------------------------------------------------
 
-# Every code change and every flip costs as much CPU as some 10 ms of quiet
-# transient, so no code is stepped through. Each further code is chosen from
-# the thresholds already measured until two neighbours bracket the target.
+# A flip of the cell costs about 700 time points and a code change 400 to
+# 1800, against 20 for a millisecond of quiet transient, so the codes are not
+# stepped through. Each further code is chosen from the thresholds measured
+# so far, until two neighbouring codes bracket the target.
 def trim(session, folder, vdd):
     def name_of(code):
         return f"trim_code{code}.dat"
@@ -352,9 +359,12 @@ def main(argv=None):
     vdd = float(os.environ["SIGNOFF_VDD"])
     session = Session(folder, deck(args.drift))
     try:
+        # Sixteen digits keep the current of a ramp rising from row to row
+        # through the short steps of a flip.
+        session.run(f"save {SAVED}", "set numdgt=15")
         figures = drift(session, folder, vdd) if args.drift else trim(session, folder, vdd)
         figures["cpu_s"] = session.close()
-    except (RuntimeError, SweepError) as error:
+    except (RuntimeError, SweepError, OSError) as error:
         if session.process.poll() is None:
             session.stop()
         print(f"trim.py: {error}", file=sys.stderr)
