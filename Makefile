@@ -18,12 +18,13 @@ all: build
 include xschem/xschem.mk
 include rtl/rtl.mk
 include benches/units/units.mk
+include layout/layout.mk
 
 # ---------------------------------------------------------------------------
 # Build
 # ---------------------------------------------------------------------------
 
-build: netlists cosim
+build: netlists cosim layout
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off

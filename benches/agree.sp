@@ -12,7 +12,7 @@ agree: thresholds from slow ramps against DC sweeps, mid code
 * of this channel takes about 60 Newton iterations, so the sweeps move in
 * five coarse steps up to the fine window.
 .param rate    = 0.25n
-.param ilow    = 0.1n
+.param ilow    = 0
 .param ihigh   = 5.5n
 .param tramp   = {(ihigh - ilow) / rate * 1e-3}
 .csparam tramp = {tramp}
@@ -24,6 +24,8 @@ agree: thresholds from slow ramps against DC sweeps, mid code
 vsup    vdd   0  {vdd}
 vbench  vdb   0  {vdd}
 iref    vdd   iref  5n
+* The reference arrives through a pin and wire of about 1 pF.
+cref    iref  0     1p
 bhalf   half  0  v={vdd/2}
 
 * ---------------------------------------------------------------------------
@@ -60,28 +62,37 @@ xw0  w0  vdb 0  sg13g2_tielo
 xdut   vdd 0 iin iref t0 t1 t2 t3 t4 w0 w1 w2 out  senseamp
 xload  outb out vdb 0  sg13g2_buf_1
 
-.option method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-18 gminsteps=0 itl4=100 itl2=500 trtol=2
+* At slow_cold the first Newton pass drives iref to NaN, because 5 nA meets
+* almost no conductance there. The pass is skipped (noopiter), and gmin
+* stepping starts from a guess of iref in steps of 3 rather than 10.
+.nodeset v(iref)=0.5
+.option method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-18 noopiter gminfactor=3 itl4=100 itl2=500 trtol=2
 
 .control
 save i(vmeas) v(out) v(half)
 let tstop = tramp
 
-* Ramp up, then ramp down
+* Ramp up, then ramp down. Each run starts from a reset circuit, because an
+* operating point that starts from the end of the run before fails at tt.
 tran 10u $&tstop 0 50u
 meas tran t_up when v(out)=v(half) rise=1
 meas tran ramp_up find i(vmeas) at=t_up
 set ramp_upv = $&ramp_up
-alter @isens[pwl] = [ 0 5.5e-9 $&tstop 0.1e-9 ]
+reset
+let tstop = tramp
+alter @isens[pwl] = [ 0 5.5e-9 $&tstop 0 ]
 tran 10u $&tstop 0 50u
 meas tran t_down when v(out)=v(half) fall=1
 meas tran ramp_down find i(vmeas) at=t_down
 set ramp_downv = $&ramp_down
 
-* Sweep up from 0.1 nA, with gmin stepping for the first point
-option gminsteps=1
+* Sweep up from zero input. A point that misses its Newton iterations goes
+* straight to source stepping, because gmin stepping fails on every one.
+reset
+option gminsteps=0
 alter isens dc = 0
 alter vsweep dc = 1
-alter vstart dc = 0.1
+alter vstart dc = 0
 let edge_a = $ramp_upv * 1e9 - 0.2
 let edge_b = $ramp_upv * 1e9 + 0.2
 alter va dc = $&edge_a

@@ -69,6 +69,8 @@ dnl: sense channel Ith,high at Ithresh codes 0, 15, 16 and 31
 vsup    vdd   0     pwl(0 0 1m {vdd})
 vbench  vdb   0     pwl(0 0 1m {vdd})
 iref    vdd   iref  pwl(0 0 1m 5n)
+* The reference arrives through a pin and wire of about 1 pF.
+cref    iref  0     1p
 
 * ---------------------------------------------------------------------------
 * Sensor
@@ -110,7 +112,7 @@ xdut   vdd 0 iin iref t0 t1 t2 t3 t4 w0 w1 w2 out  senseamp
 xload  outb out vdb 0  sg13g2_buf_1
 
 * Without trtol=1 a flip under the slow ramp stops with 'timestep too small'.
-.option method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-18 gminsteps=0 itl4=100 trtol=1
+.option method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-18 noopiter itl4=100 trtol=1
 
 .control
 save i(vmeas) v(out)

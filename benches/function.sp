@@ -15,6 +15,8 @@ function: whole sense channel from a supply ramp, trimmed, then a pattern of inp
 vsup    vdd   0  pwl(0 0 1m {vdd})
 vbench  vdb   0  pwl(0 0 1m {vdd})
 iref    vdd   iref  pwl(0 0 1m 5n)
+* The reference arrives through a pin and wire of about 1 pF.
+cref    iref  0     1p
 bhigh   high  0  v={0.8*vdd}
 blow    low   0  v={0.2*vdd}
 
@@ -71,7 +73,7 @@ xw0   w0  vdb 0  sg13g2_tielo
 xdut   vdd 0 iin iref t0 t1 t2 t3 t4 w0 w1 w2 out  senseamp
 xload  outb out vdb 0  sg13g2_buf_1
 
-.option method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-18 gminsteps=0 itl4=100 trtol=2
+.option method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-18 noopiter itl4=100 trtol=2
 
 .control
 save v(out) v(high) v(low) v(t4_a) v(t3_a) v(t2_a) v(t1_a) v(t0_a) v(done_a) v(apply_a)

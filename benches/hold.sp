@@ -15,6 +15,8 @@ hold: sense channel state held at a 2.5 nA input, and supply power
 vsup    vdd   0  {vdd}
 vbench  vdb   0  {vdd}
 iref    vdd   iref  5n
+* The reference arrives through a pin and wire of about 1 pF.
+cref    iref  0     1p
 
 * ---------------------------------------------------------------------------
 * Sensor
@@ -52,7 +54,11 @@ xload  outb out vdb 0  sg13g2_buf_1
 * and chgtol the run stops at the output edge with a timestep too small.
 * The operating point is solved at zero input, where the cell has the low
 * state only, so even a transient fallback cannot leave it high.
-.option method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-18 gminsteps=0 itl4=100 trtol=2
+* At slow_cold the first Newton pass drives iref to NaN, because 5 nA meets
+* almost no conductance there. The pass is skipped (noopiter), and gmin
+* stepping starts from a guess of iref in steps of 3 rather than 10.
+.nodeset v(iref)=0.5
+.option method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-18 noopiter gminfactor=3 itl4=100 trtol=2
 .csparam vdd_level = {vdd}
 
 .control

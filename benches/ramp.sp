@@ -10,7 +10,7 @@ ramp: sense channel under a 0.1 nA/ms input ramp through both thresholds
 * 0.1 nA/ms from below Ith,low to above Ith,high and falls back at the same
 * rate, so both flips come from the cell alone.
 .param rate    = 0.1n
-.param ilow    = 0.1n
+.param ilow    = 0
 .param ihigh   = 5.5n
 .param tpeak   = {(ihigh - ilow) / rate * 1e-3}
 .param tend    = {2 * tpeak}
@@ -23,6 +23,8 @@ ramp: sense channel under a 0.1 nA/ms input ramp through both thresholds
 vsup    vdd   0  {vdd}
 vbench  vdb   0  {vdd}
 iref    vdd   iref  5n
+* The reference arrives through a pin and wire of about 1 pF.
+cref    iref  0     1p
 bhalf   half  0  v={vdd/2}
 
 * ---------------------------------------------------------------------------
@@ -50,7 +52,13 @@ xw0  w0  vdb 0  sg13g2_tielo
 xdut   vdd 0 iin iref t0 t1 t2 t3 t4 w0 w1 w2 out  senseamp
 xload  outb out vdb 0  sg13g2_buf_1
 
-.option method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-18 gminsteps=0 itl4=100 trtol=2
+* At slow_cold the first Newton pass drives iref to NaN, because 5 nA meets
+* almost no conductance there. The pass is skipped (noopiter), and gmin
+* stepping starts from a guess of iref in steps of 3 rather than 10.
+.nodeset v(iref)=0.5
+
+* The falling flip stops with a timestep too small at slow_cold at trtol 2.
+.option method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-18 noopiter gminfactor=3 itl4=100 trtol=1
 
 .control
 save i(vmeas) v(out) v(half)

@@ -38,7 +38,7 @@ SLOW_RATE   = 0.25e-6
 MARKER      = "@@trim"
 ARRAY       = "@n.xdut.xith.xmsh.nsg13_lv_nmos[ids]"
 SAVED       = f"v(out) v(half) i(vmeas) {ARRAY} v(t4_a) v(t3_a) v(t2_a) v(t1_a) v(t0_a) v(done_a)"
-OPTIONS     = "method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-18 gminsteps=0 itl4=100 trtol=1"
+OPTIONS     = "method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-18 noopiter itl4=100 trtol=1"
 
 # ---------------------------------------------------------------------------
 # Deck
@@ -52,6 +52,8 @@ CIRCUIT = """\
 vsup    vdd   0  pwl(0 0 1m {{vdd}})
 vbench  vdb   0  pwl(0 0 1m {{vdd}})
 iref    vdd   iref  pwl(0 0 1m 5n)
+* The reference arrives through a pin and wire of about 1 pF.
+cref    iref  0     1p
 bhalf   half  0  v={{vdd/2}}
 
 vmeas   iin   isn   0

@@ -184,14 +184,14 @@ Ithresh range (n0 at 0.3 V).
    * - tt, 1.20 V, 27 C
      - 252 / 104
      - 0.38
-     - 1.25
+     - 1.38
      - 5.8
-     - 18 / 13
+     - 20 / 11
      - 1.2
    * - slow_cold, ss, 1.08 V, 0 C
-     - 360 / 94
+     - 356 / 94
      - 0.02
-     - 1.45
+     - 1.58
      - 2.3
      - 18 / 13
      - 0.02
@@ -203,9 +203,9 @@ Ithresh range (n0 at 0.3 V).
      - 24 / 7
      - 69
    * - ss, 1.08 V, 0 C
-     - 360 / 94
+     - 356 / 94
      - 0.02
-     - 1.45
+     - 1.58
      - 2.3
      - 18 / 13
      - 0.02
@@ -219,7 +219,7 @@ Ithresh range (n0 at 0.3 V).
    * - ss, 1.32 V, 70 C
      - 279 / 118
      - 0.44
-     - 1.57
+     - 1.64
      - 2.3
      - 17 / 14
      - 0.5
@@ -236,3 +236,20 @@ move. The whole-channel benches were not run at the crossings.
 One unit spreads by 1.97% and a 16-unit instance by 0.65%, which puts 3 sigma
 of the MSB step at 0.40 LSB, estimated from the area and shared terms of the
 two figures.
+
+Layout
+------
+
+dh_core is drawn by ``layout/dh_core.tcl`` in Magic with plain layers. Each
+stack is one strip of diffusion crossed by its gates, the Igain diode and
+the two Igain strips share one set of 30 gates, M7 and M9 are interleaved
+(M7 M9 M9 M7), and one substrate tie row lies within 17.3 um of every N+
+area. ``signoff run signoff/core.toml`` on the drawn block gave no DRC
+violation in the kit's deck, which judges LU.b and the wide-line spacing
+rules, an LVS match of 137 devices and 7 ports, 1284 um2 against the 1500
+um2 budget and 44 fF of wiring. Igain over its core_i bias, from the
+extracted block with n0 held high, is 1.9986 to 1.9997 over tt, slow_cold
+and fast_hot. The first drawing gave 3.06, because wide strips replaced
+narrow fingers (doc/failures.rst, item 16). The project's own script for
+LU.b and the wide-line rules is not written, because sign-off's DRC judges
+both. ith_dac is not drawn (signoff/pending).

@@ -104,16 +104,19 @@ thresholds at 0.1 nA/ms at every corner.
 
 hold, delay and dnl started from an operating point that converged only by
 ngspice's transient fallback at some corners, and a latch left by a failed
-operating point can sit in the wrong state. hyst, hold, delay, ramp and
-agree now solve their operating point at an input where the cell has one
-state only (zero or 0.1 nA for the low state, 5 nA for the high state). At
-tt and fast_hot it converges by source stepping. At slow_cold, and at 14 of
-30 mismatch samples at tt, source stepping fails and the transient fallback
-either fails or, in the ramp bench at slow_cold, leaves the cell high at
-0.1 nA. Those runs give no figure and their rows stand in signoff/pending.
-A supply ramp instead of the operating point works at slow_cold (hyst at
-trtol 1, 17 minutes on a loaded machine) but costs three to four times the
-CPU time. The function bench starts from a supply ramp.
+operating point can sit in the wrong state. At slow_cold the fallback ran
+its default 10 us and stopped with vr at -0.1 V and out at half the supply,
+so the bench then spent its time settling a channel that had never been
+biased. The cause is the first Newton pass. At ss and 0 C the 5 nA into
+iref meets almost no conductance, iref goes to NaN (ngspice names it with
+debug output on), and gmin stepping that follows starts from that state.
+Every deck now sets noopiter and keeps gmin stepping, and the operating
+point at zero input converges at slow_cold in about 700 iterations (7 s),
+with a quiet transient after it (22 time points in 0.2 ms). At 0.1 nA gmin
+stepping still fails there, so the up ramps of hyst, ramp and agree start
+from zero input. With these changes hold and delay give their figures at
+slow_cold (signoff sim, schematic, no mismatch). Mismatch samples at
+slow_cold still fail gmin stepping at zero input in 27 of 30 cases.
 
 11. Long stacks stopping the transient at a flip
 ------------------------------------------------
@@ -166,3 +169,21 @@ code 16, 6 pA after 6 ms and 1.6 pA after 13 ms. The dnl bench now waits
 each trial code for a few milliseconds. One trim run at tt outside CI lands
 on code 20 against a best code of 17, and whether the tail moves its
 decisions is not checked yet.
+
+16. Wide strips carry more per um than the fingers they replace
+---------------------------------------------------------------
+
+The first drawing of dh_core put each 40- or 80-finger stage of the Igain
+diode and Igain (fingers of 0.3 um) into one strip 12 or 24 um wide, as a
+contactless stack allows. LVS matched, because parallel widths add, but the
+extracted block gave Igain 3.06 times its diode current against 2.0 on the
+schematic. The kit's model gives a strip more current per um the wider it
+is: at tt and 0.215 V a stack of 30 carries 1.46 nA as 80 fingers of 0.3 um,
+2.50 nA as one 12 um strip and 7.67 nA as one 24 um strip. The diode and
+Igain are now equal 6 um strips, one for the diode and two for Igain, in the
+schematic and in the layout alike. A 6 um strip holds 2.5 nA at 0.14 V at
+fast_hot, as the 40 fingers did, and the extracted ratio is 1.999 at all
+three corners (signoff run of the dh_core layout). The ith_dac units are
+fingers of 1.6 um in the schematic, the width of one drawn strip, so their
+drawing will not move their current.
+

@@ -36,6 +36,12 @@ SHORT_W    = 0.3
 M6_STACK   = 16
 M3_STACK   = 16
 
+# Igain and its diode are strips of one width, because the kit's model gives
+# a strip more current per um the wider it is (a 24 um strip of 30 carries
+# 3.1 times a 12 um one). A 6 um strip of 30 holds 2.5 nA at 0.14 V at
+# fast_hot, as 40 fingers of 0.3 um did, and is drawn as one strip.
+CORE_STRIP = 6
+
 # A gate-line switch is a 2-high stack of 0.3/0.13 um devices. The pair of a
 # bit leaves exactly one stack off across the bias line in either state, so
 # its leakage (about 30 pA at fast_hot) does not follow the code. The drivers run from vr, about 0.4 V above vbn, so that
@@ -225,15 +231,21 @@ DH_CORE = Leaf("dh_core", ["vdd", "vss", "core_i", "vr", "n0", "nfb", "outp"], [
            reason="16 in series carry 145 pA at the fold at fast_hot"),
     Device("M5C", "nmos", "x3", "core_i", "x5", "vss", 0.75, 0.13, stack=CASCODE,
            reason="cascode of the Igain sink"),
-    short("M5", "x5", "vbg", 80, "Igain 5 nA, twice the diode"),
-] + cascoded_diode("MG", "core_i", "vbg", 40, 0.375, "2.5 nA diode, 40 fingers") + [
-    Device("M7", "pmos", "f7", "f7", "vdd", "vdd", 5, 10,
-           reason="Iwidth diode, matched to M9"),
+    Device("M5A", "nmos", "x5", "vbg", "vss", "vss", CORE_STRIP, UNIT_L, stack=SHORT,
+           reason="Igain, first of two strips like the diode's"),
+    Device("M5B", "nmos", "x5", "vbg", "vss", "vss", CORE_STRIP, UNIT_L, stack=SHORT,
+           reason="Igain, second strip"),
+    Device("MGC", "nmos", "core_i", "core_i", "vbg", "vss", 0.375, 0.13, stack=CASCODE,
+           reason="cascode diode, 0.15 um per nA, sets the cascode line"),
+    Device("MGD", "nmos", "vbg", "vbg", "vss", "vss", CORE_STRIP, UNIT_L, stack=SHORT,
+           reason="2.5 nA diode, one strip, 0.14 V at fast_hot"),
+    Device("M7", "pmos", "f7", "f7", "vdd", "vdd", 5, 10, ng=2,
+           reason="Iwidth diode, two fingers interleaved with M9"),
     Device("M6", "nmos", "f7", "n0", "nfb", "vss", 0.15, 0.13, stack=M6_STACK,
            reason="16 in series, off by its clamped source at the fold"),
     Device("MK6", "nmos", "vdd", "vr", "nfb", "vss", 0.15, 0.13, stack=CASCODE,
            reason="clamp: feeds the Iwidth sink while M6 is off; off once M6 lifts nfb"),
-    Device("M9", "pmos", "n0", "f7", "vdd", "vdd", 5, 10,
+    Device("M9", "pmos", "n0", "f7", "vdd", "vdd", 5, 10, ng=2,
            reason="feeds Iwidth back into n0"),
 ], "dual-Heaviside core, output branch M3 to M5 and feedback branch M6, M7, M9")
 

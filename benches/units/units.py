@@ -199,7 +199,7 @@ class Line:
 LINES = [
     Line("ith_i", "ith_dac",   "ith",  "md",  "mpi", "mb",  ("fold16", "code16"), BITS, ("code0", "code31")),
     Line("vbw",   "iw_dac",    "iw",   "mrd", "mpw", "mb",  ("fold", "code0"),    3,    ("code0", "code7")),
-    Line("vbg",   "dh_core",   "core", "mgd", "mpg", "m5",  ("fold", "hold")),
+    Line("vbg",   "dh_core",   "core", "mgd", "mpg", "m5a", ("fold", "hold")),
     Line("vbo",   "out_stage", "out",  "mrd", "mpo", "mos", ("fold", "hold")),
     Line("vbr",   "bias_dist", "bias", "mrd", None,  "mpn", ("fold", "hold")),
     Line("xv",    "bias_dist", "ith",  "mrw", "mpr", judged=False),
