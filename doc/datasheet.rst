@@ -123,10 +123,11 @@ simulated.
 5 Characteristics
 -----------------
 
-The figures below come from the run ``signoff run signoff/senseamp.toml`` on
-the schematic netlists with estimated wire loads, without mismatch, before
-trim unless the row says otherwise. A dash marks a run that gave no figure.
-Every unmet row is listed in ``signoff/pending`` with its reason.
+The figures below come from lone runs of each bench (``signoff sim``) on the
+schematic netlists with estimated wire loads, without mismatch, before trim
+unless the row says otherwise. The sign-off run in CI gives the same rows
+with the extracted dh_core. Every unmet row is listed in
+``signoff/pending`` with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -138,40 +139,44 @@ Every unmet row is listed in ``signoff/pending`` with its reason.
      - Bench
    * - Ith,high at mid code
      - 3.37 nA
-     - \-
-     - 3.12 nA
+     - 3.59 nA
+     - 3.14 nA
      - hyst
    * - Ith,low at mid code
      - 1.15 nA
-     - \-
-     - 1.21 nA
+     - 1.99 nA
+     - 1.19 nA
      - hyst
    * - Hysteresis width
      - 2.22 nA
-     - \-
-     - 1.91 nA
+     - 1.60 nA
+     - 1.95 nA
      - hyst
    * - Supply power, high and low state at 2.5 nA
      - 46.5 nW, 36.8 nW
-     - \-
+     - 42.1 nW, 33.1 nW
      - 53.8 nW, 42.8 nW
      - hold
    * - Delay, 0 to 5 nA step
      - 0.55 ms
-     - \-
-     - 0.52 ms
+     - 0.55 ms
+     - 0.53 ms
      - delay
+   * - Thresholds under a 0.1 nA/ms ramp
+     - 3.25 nA, 1.20 nA
+     - 3.48 nA, 2.02 nA
+     - 3.03 nA, 1.26 nA
+     - ramp
    * - Code after trim, pattern read
-     - \-
-     - \-
+     - 20, correct
+     - 18, correct
      - 27, correct
      - function
 
-A lone function run at tt (``signoff sim``, schematic) lands on code 20 and
-reads its pattern correctly. The trim, drift and dnl benches are cut at one
-minute in CI for their CPU time, so Ith,high after trim and the MSB step are
-not measured there. The plot below is drawn by ``doc/plots.py`` from the
-hyst runs at tt and fast_hot.
+The trim, drift and dnl benches are cut at one minute in CI for their CPU
+time, so Ith,high after trim and the MSB step are not measured there. The
+plot below is drawn by ``doc/plots.py`` from earlier hyst runs at tt and
+fast_hot, on the schematic before dh_core was drawn.
 
 .. image:: hysteresis.png
 
@@ -194,19 +199,49 @@ minimum devices in series, and M6 sixteen with a source clamp that puts its
 gate below its source while it is off. Part-to-part trim of Ithresh replaces
 PTAT compensation.
 
-Transient runs use abstol 1e-15 A, chgtol 1e-18 C, itl4 100 and trtol 2, and
-thresholds come from slow input ramps, because the stacks make a DC point
-of the whole channel cost about 60 Newton iterations (doc/failures.rst).
+The Igain diode and Igain are equal 6 um strips of 30 devices, one for the
+diode and two for Igain, because the kit's model gives a strip more current
+per um the wider it is, and a drawn stack cannot share its inner nodes
+between strips. Transient runs use abstol 1e-15 A, chgtol 1e-18 C, itl4 100
+and trtol 2 (1 through the falling flip), and thresholds come from slow input
+ramps, because the stacks make a DC point of the whole channel cost about 60
+Newton iterations (doc/failures.rst).
 
-7 Limitations
+7 Layout
+--------
+
+dh_core is drawn in Magic by ``layout/dh_core.tcl``. Each stack is one strip
+of diffusion crossed by its gates with no contact between them, M7 and M9 are
+interleaved, and one substrate tie row lies within 17.3 um of every N+ area.
+The kit's DRC deck in sign-off judges the substrate-tie distance and the
+wide-line spacing rules, so the project has no script of its own for them.
+The table below gives the figures of ``signoff run signoff/core.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - DRC violations
+     - 0
+   * - LVS
+     - 137 devices and 7 ports match
+   * - Area
+     - 1284 um2
+   * - Wiring capacitance
+     - 44 fF
+   * - Igain over core_i bias, extracted, tt to fast_hot
+     - 1.9986 to 1.9997
+
+.. image:: dh_core_layout.png
+
+ith_dac is not drawn yet.
+
+8 Limitations
 -------------
 
-At slow_cold no run of the whole channel gives a figure yet: the operating
-point falls back to a transient one, and the falling flip stops at trtol 2.
-At fast_hot the 0.1 nA/ms ramp still stops at the falling flip. Ramp
-thresholds carry a rate-dependent lag: at tt Ith,high is 0.12 nA lower at
-0.1 nA/ms than at 0.25 nA/ms. One trim run takes over 30 minutes, so the
-trimmed rows are not measured in CI. Neither the model, the logic
-testbench, the flow nor the layouts of dh_core and ith_dac are built yet.
-The project's own measurement of the LU.b and wide-line spacing rules is not
-written, because the kit's DRC deck in sign-off judges both rules.
+Ramp thresholds carry a rate-dependent lag: at tt Ith,high is 0.12 nA lower
+at 0.1 nA/ms than at 0.25 nA/ms. One trim run takes over 30 minutes, so the
+trimmed rows are not measured in CI. Mismatch samples at slow_cold mostly
+fail their operating point. Neither the model, the logic testbench, the flow
+nor the layout of ith_dac is built yet.

@@ -32,7 +32,7 @@ not built yet.
        sixteen in series with a source clamp (MK6) that holds its gate below
        its source while it is off.
      - Run: the hyst bench prints I(M3) and I(M6) at 0.95 Ith,high at every
-       corner. I(M6) is 0.76 pA at tt and 2.2 pA at fast_hot, under 2 pA and 16 pA. I(M3) is 2.7 pA at tt and 187 pA at fast_hot, under 250 pA. At slow_cold the hyst bench does not finish (doc/failures.rst, item 10).
+       corner. I(M6) is 0.76 pA at tt and 2.2 pA at fast_hot, under 2 pA and 16 pA. I(M3) is 2.7 pA at tt and 187 pA at fast_hot, under 250 pA. At slow_cold both are under 0.001 pA (lone hyst run).
    * - R2
      - fast_hot, dnl bench. Equal off-leakage of one switch per bit adds
        +0.52 LSB to the MSB step.
@@ -84,7 +84,7 @@ not built yet.
      - A shared cascode in triode adds 150 fF to n0 and slows the decision.
      - minor
      - No cascode on n0, only the shield MSH, and a 24-cycle apply phase.
-     - Run: trim at slow_cold, not measured (B4, and no run finishes at slow_cold).
+     - Run: trim at slow_cold, not measured (B4).
    * - R10
      - A signed code or model error meets a lone max by its sign.
      - minor
@@ -95,7 +95,12 @@ not built yet.
      - With w = 100b, swapping w0 and w1 changes nothing.
      - minor
      - The planted slip swaps w0 and w2 (1.25 nA).
-     - Run: the fault iw_dac_swap in signoff/senseamp.toml, open, because hysteresis_width fails at slow_cold without the fault, so sign-off cannot judge the fault.
+     - Run: the fault iw_dac_swap in signoff/senseamp.toml. A fault run outside
+       CI gave widths of 1.49 nA at tt, 1.05 nA at slow_cold and 1.38 nA at
+       fast_hot, each outside 1.5 to 2.5 nA. The in_mirror_copy fault gave
+       1.76 nA at tt, and at fast_hot and slow_cold the faulted channel
+       gave no threshold (no rising flip, and a failed operating point).
+       CI judges both.
    * - B1
      - fast_hot, n0 high. Gate current at the unit drains raises Ith,low and
        collapses the width.
@@ -104,7 +109,7 @@ not built yet.
        in triode at the fold and holds the drains at vr less a threshold
        when n0 is high.
      - Run: the hyst bench prints the ith_dac current at the fold and with n0
-       high (sink_fold_na, sink_high_na). The array draws 3.30 nA at the fold and 3.25 nA with n0 high at tt, and 3.20 nA and 3.17 nA at fast_hot, so n0 high draws 1% less, where the finding feared 0.7 nA more.
+       high (sink_fold_na, sink_high_na). The array draws 3.30 nA at the fold and 3.25 nA with n0 high at tt, 3.22 nA and 3.19 nA at fast_hot, and 3.47 nA and 3.44 nA at slow_cold, so n0 high draws 1% less, where the finding feared 0.7 nA more.
    * - B2
      - fast_hot, mid code. Switch gates at vdd inject into vbn.
      - serious
@@ -134,8 +139,8 @@ not built yet.
      - minor
      - Each NMOS block has its own diode fed by a PMOS copy of iref.
      - Run (make units): the gate load of ith_i is 5.8% at tt, 2.3% at
-       slow_cold and 16.7% at fast_hot, and 18, 13 and 24 codes lie below
-       3.5 nA, 13, 18 and 7 above it. The other lines lose under 1% except
+       slow_cold and 16.7% at fast_hot, and 20, 18 and 24 codes lie below
+       3.5 nA, 11, 13 and 7 above it. The other lines lose under 1% except
        iw_dac's, 15% at fast_hot.
    * - B6
      - The quoted M6 stack misses its own limit.
@@ -146,17 +151,17 @@ not built yet.
    * - B7
      - A slow input ramp stops the transient at the flip.
      - serious
-     - M6 shortened, itl4 100 and trtol 2 in every transient bench,
-       and every bench starts from an operating point where the cell has
-       one state (doc/failures.rst, items 10 and 11).
+     - M6 shortened, itl4 100 and trtol 2 in every transient bench, trtol 1
+       through the falling flip, a 1 pF pin on the bench reference, and
+       every bench starts from an operating point at zero input, where the
+       cell has one state (doc/failures.rst, items 10 and 11).
      - Run: the ramp bench takes the input through both thresholds at
-       0.1 nA/ms at every corner. At tt both flips pass, with Ith,high at
-       3.25 nA and Ith,low at 1.20 nA. At fast_hot the run still stops at
-       the falling flip, and at slow_cold the operating point falls back to a
-       transient one that leaves the cell high. The agree bench did not
-       finish its DC sweeps within its limit. The 0.1 nA/ms ramp puts
-       Ith,high 0.12 nA under the 0.25 nA/ms ramp of the hyst bench at tt, so
-       the ramp thresholds carry a rate-dependent lag. Open.
+       0.1 nA/ms at every corner, and both flips pass at tt (Ith,high
+       3.25 nA, Ith,low 1.20 nA), slow_cold (3.48, 2.02 nA) and fast_hot
+       (3.03, 1.26 nA), in lone runs on the schematic. These ramp
+       thresholds sit up to 0.12 nA under those of the 0.25 nA/ms hyst ramp,
+       a rate-dependent lag that the agree bench is meant to bound against
+       DC sweeps at tt.
 
 Block runs
 ----------

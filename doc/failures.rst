@@ -128,9 +128,11 @@ The 80-device M6 turning off leaves 80 nodes of a fraction of a femtofarad
 on picoamps. M6 is now 16 devices with the clamp of item 4, the iteration
 limit itl4 is 100 and the truncation tolerance trtol is 2, with which the
 hyst bench passes both flips at tt and fast_hot. At slow_cold the falling
-flip still stops at trtol 2 and passes at trtol 1, and the 0.1 nA/ms ramp
-bench still stops at the falling flip at fast_hot. A maximum step of 5 us
-also passed at fast_hot, at about twice the CPU time. This is still open.
+flip still stops at trtol 2 and passes at trtol 1. The bench reference now
+reaches iref through 1 pF of pin and wire, and the down run of hyst and the
+whole ramp bench run at trtol 1. Both flips then pass at every corner in
+lone runs of hyst (about 2 minutes of CPU at slow_cold) and of the 0.1 nA/ms
+ramp (under 8 minutes at tt).
 
 12. Narrow fingers lowering the diode voltage
 ---------------------------------------------

@@ -35,41 +35,45 @@ SystemVerilog trims Ithresh through a 5-bit array, and the channel draws about
 The six analog leaves are xschem schematics in `xschem/`, typed out by
 `xschem/make_schematics.py` from the device tables in `xschem/leaves.py`, and
 netlisted by xschem at build time. The top `ip/senseamp.spice` is hand-written
-and holds the estimated wire loads between the leaves. The datasheet is
-`doc/datasheet.rst`.
+and holds the estimated wire loads between the leaves. dh_core is also drawn
+in Magic by `layout/dh_core.tcl`, and every bench simulates its extracted
+netlist. A wire load is dropped once both ends of its net are drawn, which
+no net is yet. The datasheet is `doc/datasheet.rst`.
 
 ## 2 Results
 
 Every NMOS current source is a series stack of 0.13 um devices (revision B
 of the plan), and each NMOS block has its own diode fed by a PMOS copy of
-iref. The table below gives the figures of the run `signoff run
-signoff/senseamp.toml` on the schematic netlists with estimated wire loads,
-before trim unless the row says otherwise, without mismatch, at the three
-corners. A dash marks a run that gave no figure, and every such row stands in
-`signoff/pending` with its reason.
+iref. The table below gives the figures of lone runs of each bench
+(`signoff sim signoff/senseamp.toml BENCH --corner ...`) on the schematic
+netlists with estimated wire loads, without mismatch, before trim unless the
+row says otherwise. `signoff run` in CI simulates the extracted dh_core in
+place of its schematic, so its report gives these figures with the drawn
+core, and they were not compared here.
 
 | Figure | tt | slow_cold | fast_hot | Limit | Bench |
 |---|---|---|---|---|---|
-| Ith,high at mid code | 3.37 nA | - | 3.12 nA | | hyst |
-| Ith,low at mid code | 1.15 nA | - | 1.21 nA | | hyst |
-| Hysteresis width | 2.22 nA | - | 1.91 nA | 1.5 to 2.5 nA | hyst |
-| I(M3), I(M6) at 0.95 Ith,high | 2.7 pA, 0.76 pA | - | 187 pA, 2.2 pA | 250 pA, 2 pA (tt) and 16 pA | hyst |
-| High and low state held 20 ms at 2.5 nA | 1 and 1 | - | 1 and 1 | 1 | hold |
-| Supply power, high and low state at 2.5 nA | 46.5 nW, 36.8 nW | - | 53.8 nW, 42.8 nW | 80 nW at tt | hold |
-| Delay, 0 to 5 nA step | 0.55 ms | - | 0.52 ms | 1 ms | delay |
-| Thresholds at 0.1 nA/ms | 3.25 nA, 1.20 nA | - | - | both flips | ramp |
-| Code landed and pattern, after trim | - | - | 27, correct | correct | function |
+| Ith,high at mid code | 3.37 nA | 3.59 nA | 3.14 nA | | hyst |
+| Ith,low at mid code | 1.15 nA | 1.99 nA | 1.19 nA | | hyst |
+| Hysteresis width | 2.22 nA | 1.60 nA | 1.95 nA | 1.5 to 2.5 nA | hyst |
+| I(M3), I(M6) at 0.95 Ith,high | 2.7 pA, 0.76 pA | under 0.001 pA | 184 pA, 0.41 pA | 250 pA, 2 pA (tt) and 16 pA | hyst |
+| High and low state held 20 ms at 2.5 nA | 1 and 1 | 1 and 1 | 1 and 1 | 1 | hold |
+| Supply power, high and low state at 2.5 nA | 46.5 nW, 36.8 nW | 42.1 nW, 33.1 nW | 53.8 nW, 42.8 nW | 80 nW at tt | hold |
+| Delay, 0 to 5 nA step | 0.55 ms | 0.55 ms | 0.53 ms | 1 ms | delay |
+| Thresholds at 0.1 nA/ms | 3.25 nA, 1.20 nA | 3.48 nA, 2.02 nA | 3.03 nA, 1.26 nA | both flips | ramp |
+| Code landed and pattern, after trim | 20, correct | 18, correct | 27, correct | correct | function |
 
-The function run at tt passed its time limit within the whole run. A lone run
-of the same bench at tt (`signoff sim`, schematic) lands on code 20 and reads
-its pattern correctly. Over mismatch at tt, 16 of the 30 samples of the hyst
-bench gave a figure, and their untrimmed Ith,high spreads by 2.9% (sigma over
-mean). The trim, drift and dnl benches are cut at one minute in CI, because
-one trim run takes over 30 minutes with the stacked units, so the trimmed
-rows and the MSB step are not measured there. One dnl run at tt (`signoff
-sim`, schematic, no mismatch) gives an MSB step error of -0.015 LSB at tt,
-+0.036 LSB at slow_cold and -0.097 LSB at fast_hot, in 6 to 18 minutes of CPU
-each. The whole CI run took 2833 s on 8 cores.
+The drawn dh_core passes DRC and LVS, takes 1284 um2, and its Igain is
+1.999 times its bias at every corner on the extracted netlist (`signoff run
+signoff/core.toml`). Over mismatch at tt, 16 of the 30 samples of the hyst
+bench gave a figure in the last whole run, whose untrimmed Ith,high spreads
+by 2.9% (sigma over mean). The trim, drift and dnl benches are cut at one
+minute in CI, because one trim run takes over 30 minutes with the stacked
+units, so the trimmed rows and the MSB step are not measured there. One dnl
+run at each corner (`signoff sim`, schematic, no mismatch) gives an MSB step
+error of -0.015 LSB at tt, +0.036 LSB at slow_cold and -0.097 LSB at
+fast_hot, in 6 to 18 minutes of CPU each. The whole CI run took 2833 s on 8
+cores before this change, against the 30 minutes that CI aims at.
 
 The block runs `make units`, `make crossings` and `make unit-mc` pass at
 every corner and crossing. Their figures, and the open findings, are in
@@ -83,6 +87,7 @@ every corner and crossing. Their figures, and the open findings, are in
     make units      # block runs of the current sources at the three corners
     make crossings  # the same at ss 0 C 1.08 V, ff 70 C 1.08 V and ss 70 C 1.32 V
     make unit-mc    # 30-sample Monte Carlo of one ith_dac unit stack at tt
+    make layout     # the dh_core layout, by Magic from layout/dh_core.tcl
 
 `make check` is the test command that CI runs through `.ci/run`. It fails on
 any failed test and on any verdict other than SIGNOFF PASS or SIGNOFF OPEN.
@@ -93,18 +98,24 @@ The project needs the machine's sign-off command `signoff`, which judges the
 benches at every corner and prints the verdict as its last line. Only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in `signoff/pending`. The build also needs ngspice 45 with d_cosim and
-vlnggen, Verilator, xschem, Yosys with read_slang, the IHP SG13G2 PDK under
-`PDK_ROOT`, and Python 3 with NumPy and pytest.
+vlnggen, Verilator, xschem, Magic, Yosys with read_slang, the IHP SG13G2 PDK
+under `PDK_ROOT`, and Python 3 with NumPy and pytest. `doc/layout_png.py`
+needs KLayout's Python module, which `$PYTHON_EXE` has.
+
+The kit's DRC deck in sign-off judges the substrate-tie distance (LU.b) and
+the wide-line spacing rules on the drawn block, so the project has no
+script of its own for them.
 
 ## 5 Repository
 
 | Folder | Content |
 |---|---|
 | xschem/ | leaf device tables, their generator, schematics and symbols |
+| layout/ | Magic script of the dh_core layout and its build rule |
 | ip/ | hand-written top with wire loads |
 | rtl/ | sar_trim, its d_cosim wrapper and build rules |
 | benches/ | ngspice decks, the trim command bench, the block runs of the units |
 | measure/ | threshold measurement code |
 | tests/ | unit tests, planted bugs, synthetic cases |
-| signoff/ | limits copy, configuration, pending list |
+| signoff/ | limits copy, configurations of the channel and of the drawn core, pending list |
 | doc/ | datasheet, design review, failure notes |
