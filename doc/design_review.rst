@@ -74,7 +74,7 @@ not built yet.
      - minor
      - 4.096 kHz search clock, fine ramps only near each edge, a CPU budget
        per run.
-     - Run: one trim run takes over 30 minutes, one dnl run about 11 and one function run 14 to 17 minutes on a loaded machine, with about 1900 devices at 10 to 15 ms a Newton iteration. The locked rows ask for about 110 runs, so trim, drift and dnl are cut at one minute in CI, and the CI run took 2833 s on 8 cores. Open.
+     - Run: one trim run took 714 s of CPU at fast_hot and over 30 minutes at tt, one dnl run about 11 and one function run 10 to 17 minutes on a loaded machine, with about 1900 devices at 10 to 15 ms a Newton iteration. The locked rows ask for about 110 runs, so trim, drift and dnl are cut at one minute in CI, and the last recorded CI run took 2833 s on 8 cores. Open.
    * - R8
      - The trim budget left out the input-settling term.
      - minor

@@ -189,3 +189,18 @@ three corners (signoff run of the dh_core layout). The ith_dac units are
 fingers of 1.6 um in the schematic, the width of one drawn strip, so their
 drawing will not move their current.
 
+17. Ramp-rate lag in the thresholds
+-----------------------------------
+
+The thresholds of the hyst bench come from input ramps of 0.25 nA/ms near
+each edge. The ramp bench, at 0.1 nA/ms, reads Ith,high 0.11 to 0.12 nA lower
+at every corner, and Ith,low 0.03 to 0.07 nA higher (lone runs, schematic,
+no mismatch). The width at slow_cold is 1.60 nA at 0.25 nA/ms and 1.45 nA at
+0.1 nA/ms, so the slower the ramp, the narrower the window, and the DC width
+there may lie under the 1.5 nA limit. The trim search, which holds 3.5 nA
+for 5.9 ms in each trial, lands 3 and 4 codes above the best code that the
+trim bench takes from 0.25 nA/ms ramps at tt and fast_hot, which the same
+lag would explain. The agree bench, which compares ramps with DC sweeps at tt,
+runs past its 20 minute limit in the DC sweeps. This is open. A slower ramp near
+each edge, or a DC sweep over a narrow window at each corner, would settle
+it at the cost of CPU time.
