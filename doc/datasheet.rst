@@ -240,8 +240,10 @@ ith_dac is not drawn yet.
 8 Limitations
 -------------
 
-Ramp thresholds carry a rate-dependent lag: at tt Ith,high is 0.12 nA lower
-at 0.1 nA/ms than at 0.25 nA/ms. One trim run takes over 30 minutes, so the
+Ramp thresholds carry a rate-dependent lag. At slow_cold the width is
+1.36 nA with ramps of 0.025 nA/ms, under the 1.5 nA limit, against 1.60 nA
+at the 0.25 nA/ms of the table, and at tt it is 1.95 nA (lone runs,
+schematic, before trim). One trim run takes over 30 minutes, so the
 trimmed rows are not measured in CI. Mismatch samples at slow_cold mostly
 fail their operating point. Neither the model, the logic testbench, the flow
 nor the layout of ith_dac is built yet.

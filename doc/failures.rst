@@ -197,10 +197,15 @@ each edge. The ramp bench, at 0.1 nA/ms, reads Ith,high 0.11 to 0.12 nA lower
 at every corner, and Ith,low 0.03 to 0.07 nA higher (lone runs, schematic,
 no mismatch). The width at slow_cold is 1.60 nA at 0.25 nA/ms and 1.45 nA at
 0.1 nA/ms, so the slower the ramp, the narrower the window, and the DC width
-there may lie under the 1.5 nA limit. The trim search, which holds 3.5 nA
-for 5.9 ms in each trial, lands 3 and 4 codes above the best code that the
-trim bench takes from 0.25 nA/ms ramps at tt and fast_hot, which the same
-lag would explain. The agree bench, which compares ramps with DC sweeps at tt,
-runs past its 20 minute limit in the DC sweeps. This is open. A slower ramp near
-each edge, or a DC sweep over a narrow window at each corner, would settle
-it at the cost of CPU time.
+there lies under the 1.5 nA limit: a run with ramps of 0.025 nA/ms over
+0.5 nA around each edge gives Ith,high 3.40 nA, Ith,low 2.04 nA and a width
+of 1.36 nA at slow_cold, and 3.18 nA, 1.24 nA and 1.95 nA at tt (lone runs,
+schematic, no mismatch, before trim). The thresholds still move between the
+two slowest rates, so the DC width at slow_cold is lower again. The trim
+search, which holds 3.5 nA for 5.9 ms in each trial, lands 3 and 4 codes
+above the best code that the trim bench takes from 0.25 nA/ms ramps at tt
+and fast_hot, which the same lag would explain. The agree bench, which compares ramps with DC sweeps at tt,
+runs past its 20 minute limit in the DC sweeps. This is open on two counts.
+The hyst bench needs a slower ramp near each edge, or a DC sweep over a
+narrow window, at a CPU cost that CI does not have yet, and the circuit needs
+a wider window at slow_cold, whose cause is not found.

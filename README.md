@@ -63,10 +63,10 @@ core, and they were not compared here.
 | Thresholds at 0.1 nA/ms | 3.25 nA, 1.20 nA | 3.48 nA, 2.02 nA | 3.03 nA, 1.26 nA | both flips | ramp |
 | Code landed and pattern, after trim | 20, correct | 18, correct | 27, correct | correct | function |
 
-Thresholds come from input ramps of 0.25 nA/ms near each edge. At 0.1 nA/ms
-Ith,high reads 0.11 to 0.12 nA lower, so the ramp figures carry a lag, and
-the width at slow_cold may lie under 1.5 nA at DC (`doc/failures.rst`,
-item 17, and `signoff/pending`).
+Thresholds come from input ramps of 0.25 nA/ms near each edge, and they
+carry a rate-dependent lag. At 0.025 nA/ms the width at slow_cold is
+1.36 nA, under the 1.5 nA limit, against 1.60 nA in the table, and at tt it
+is 1.95 nA (`doc/failures.rst`, item 17, and `signoff/pending`).
 
 The drawn dh_core passes DRC and LVS, takes 1284 um2, and its Igain is
 1.999 times its bias at every corner on the extracted netlist (`signoff run
