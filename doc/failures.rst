@@ -209,3 +209,29 @@ runs past its 20 minute limit in the DC sweeps. This is open on two counts.
 The hyst bench needs a slower ramp near each edge, or a DC sweep over a
 narrow window, at a CPU cost that CI does not have yet, and the circuit needs
 a wider window at slow_cold, whose cause is not found.
+
+18. The feedback clamp stole Iwidth at slow_cold
+------------------------------------------------
+
+The narrow window at slow_cold of item 17 came from the clamp MK6 of dh_core.
+MK6 feeds the Iwidth sink while M6 is off, so that M6's source sits above its
+gate at the fold. Its gate was on vr, the driver rail of the DACs, which
+follows the threshold: 0.41 V at fast_hot, 0.70 V at tt and 0.94 V at
+slow_cold. At slow_cold it held nfb at 0.45 V in the low state, while M6, 16
+in series with its gate at n0 near 1.05 V, lifts nfb only to 0.51 V in the
+high state. With 65 mV between the two, MK6 still fed 0.20 nA of the 2.0 nA
+sink in the high state (0.25 nA as n0 fell towards the flip), M7 and M9
+carried that much less, and Ith,low rose to 2.02 nA at a 0.1 nA/ms ramp
+(block runs of the channel's schematic, no mismatch, before trim, in a scratch
+deck outside CI). At tt and fast_hot the gap was 375 mV and 720 mV, and MK6
+carried 1 pA and 0.04 pA.
+
+MK6's gate is now the Igain cascode line core_i inside dh_core, which holds
+nfb at 0.34 V at slow_cold, 0.26 V at tt and 0.17 V at fast_hot in the low
+state. In the same runs MK6 carries 3 pA in the high state at slow_cold and
+Ith,low falls to 1.40 nA; I(M6) at 0.93 Ith,high is unchanged at tt
+(1.23 pA) and rises from 1.1 pA to 4.2 pA at fast_hot, under its 16 pA.
+Two other cures were run and not taken: MK6 as 12 in series on vr (62 pA
+in the high state at slow_cold, and a transient that stopped) and 8 in
+series on core_i (1.5 pA, but M6 at 9.5 pA at fast_hot). dh_core lost its vr
+port.

@@ -12,7 +12,7 @@ xin    vdd iin n0                                   in_mirror
 xbias  vdd vss iref vr ith_i iw_i core_i out_i       bias_dist
 xith   vss ith_i vr t0 t1 t2 t3 t4 n0               ith_dac
 xiw    vss iw_i vr w0 w1 w2 nfb                     iw_dac
-xcore  vdd vss core_i vr n0 nfb outp                dh_core
+xcore  vdd vss core_i n0 nfb outp                   dh_core
 xout   vdd vss outp out_i out                       out_stage
 
 * ---------------------------------------------------------------------------

@@ -163,22 +163,16 @@ rect m1 0.47 10.84 6.98 11.10
 rect m1 8.02 10.84 20.98 11.10
 
 # ---------------------------------------------------------------------------
-# MK6, MGC with M5C, M3 with M6
+# MK6 with MGC and M5C, M3 with M6
 # ---------------------------------------------------------------------------
 
 set row_b 12.40
 
-# MK6, gates on vr
+# MK6, MGC and M5C, gates on core_i under one set of bars
 strip 3.00 $row_b 0.15 4
-bars 2.45 3.33 $row_b 4
-rect poly 2.45 [expr {$row_b + $head}] 2.75 13.86
-poly_contact 2.60 13.33
-rect m1 2.47 13.00 2.73 13.56
-
-# MGC and M5C, gates on core_i
 strip  5.00 $row_b 0.375 4
 strip 14.20 $row_b 0.75 4
-bars 4.45 15.13 $row_b 4
+bars 2.45 15.13 $row_b 4
 rect poly 4.45 [expr {$row_b + $head}] 4.75 13.86
 poly_contact 4.60 13.63
 rect m1 4.47 13.50 4.73 14.24
@@ -279,10 +273,9 @@ rect nwell 0.10 19.20 42.90 30.10
 port_label vdd    m1 21.00  23.25  1
 port_label vss    m1 21.00   0.80  2
 port_label core_i m1  4.60  14.00  3
-port_label vr     m1  2.60  13.10  4
-port_label n0     m1 $n0_x  19.20  5
-port_label nfb    m2 10.00  12.20  6
-port_label outp   m1 $outp_x 29.40 7
+port_label n0     m1 $n0_x  19.20  4
+port_label nfb    m2 10.00  12.20  5
+port_label outp   m1 $outp_x 29.40 6
 
 # ---------------------------------------------------------------------------
 # Output

@@ -31,8 +31,13 @@ SHORT_W    = 0.3
 # 250 pA there: 16 minimum devices in series carry 145 pA at fast_hot. M6
 # must carry 16 pA or less, which 80 in series miss (28 pA at fast_hot), and
 # a transient stops where a stack of more than about 20 turns off. So M6 is
-# 16 in series, and the clamp MK6 holds its source near vr less a threshold
-# while it is off, which puts its gate below its source at the fold.
+# 16 in series, and the clamp MK6 holds its source near core_i less a
+# threshold while it is off, which puts its gate below its source at the
+# fold. The clamp's gate is the Igain cascode line core_i and not vr: at
+# slow_cold vr (0.94 V) held nfb at 0.45 V, only 65 mV under the 0.51 V that
+# M6 sets in the high state, so the clamp took 0.2 nA of Iwidth and the width
+# fell to 1.4 nA (doc/failures.rst, item 18). core_i holds nfb at 0.34 V
+# there, 0.26 V at tt and 0.17 V at fast_hot.
 M6_STACK   = 16
 M3_STACK   = 16
 
@@ -224,7 +229,7 @@ IW_DAC = Leaf("iw_dac", ["vss", "iw_i", "vr", "w0", "w1", "w2", "nfb"],
 # dh_core
 # ---------------------------------------------------------------------------
 
-DH_CORE = Leaf("dh_core", ["vdd", "vss", "core_i", "vr", "n0", "nfb", "outp"], [
+DH_CORE = Leaf("dh_core", ["vdd", "vss", "core_i", "n0", "nfb", "outp"], [
     Device("M4", "pmos", "outp", "outp", "vdd", "vdd", 5, 10,
            reason="Igain diode, copied by out_stage"),
     Device("M3", "nmos", "outp", "n0", "x3", "vss", 0.15, 0.13, stack=M3_STACK,
@@ -243,8 +248,8 @@ DH_CORE = Leaf("dh_core", ["vdd", "vss", "core_i", "vr", "n0", "nfb", "outp"], [
            reason="Iwidth diode, two fingers interleaved with M9"),
     Device("M6", "nmos", "f7", "n0", "nfb", "vss", 0.15, 0.13, stack=M6_STACK,
            reason="16 in series, off by its clamped source at the fold"),
-    Device("MK6", "nmos", "vdd", "vr", "nfb", "vss", 0.15, 0.13, stack=CASCODE,
-           reason="clamp: feeds the Iwidth sink while M6 is off; off once M6 lifts nfb"),
+    Device("MK6", "nmos", "vdd", "core_i", "nfb", "vss", 0.15, 0.13, stack=CASCODE,
+           reason="clamp on core_i: feeds the Iwidth sink while M6 is off; 3 pA once M6 lifts nfb at slow_cold"),
     Device("M9", "pmos", "n0", "f7", "vdd", "vdd", 5, 10, ng=2,
            reason="feeds Iwidth back into n0"),
 ], "dual-Heaviside core, output branch M3 to M5 and feedback branch M6, M7, M9")

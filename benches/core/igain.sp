@@ -13,10 +13,6 @@ igain: dh_core output branch current against its core_i bias, n0 high
 vsup    vdd     0       {vdd}
 vgnd    vss     0       0
 
-* vr powers the clamp MK6 only, which is off while n0 is high. 0.70 V is
-* the bias_dist figure at tt (0.43 V at fast_hot, 0.94 V at slow_cold).
-vvr     vr      0       0.70
-
 * ---------------------------------------------------------------------------
 * Ports as the channel drives them
 * ---------------------------------------------------------------------------
@@ -32,7 +28,7 @@ iwidth  nfb     0       2n
 * fallback at slow_cold, so n0 is held by a source.
 vn0     n0      0       {vdd}
 
-xdut    vdd vss core_i vr n0 nfb outp  dh_core
+xdut    vdd vss core_i n0 nfb outp  dh_core
 
 .option method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-18 noopiter
 
