@@ -143,13 +143,13 @@ with the extracted dh_core. Every unmet row is listed in
      - 3.14 nA
      - hyst
    * - Ith,low at mid code
-     - 1.15 nA
-     - 1.99 nA
+     - 1.14 nA
+     - 1.37 nA
      - 1.19 nA
      - hyst
    * - Hysteresis width
+     - 2.23 nA
      - 2.22 nA
-     - 1.60 nA
      - 1.95 nA
      - hyst
    * - Supply power, high and low state at 2.5 nA
@@ -164,7 +164,7 @@ with the extracted dh_core. Every unmet row is listed in
      - delay
    * - Thresholds under a 0.1 nA/ms ramp
      - 3.25 nA, 1.20 nA
-     - 3.48 nA, 2.02 nA
+     - 3.48 nA, 1.40 nA
      - 3.03 nA, 1.26 nA
      - ramp
    * - Code after trim, pattern read
@@ -196,7 +196,9 @@ the gate current of one block's units is a gain term of that block alone.
 The ith_dac unit drains are shielded from n0 by MSH. The gate-line switches
 are driven from vr, about 0.3 to 0.6 V above the gate line. M3 is sixteen
 minimum devices in series, and M6 sixteen with a source clamp that puts its
-gate below its source while it is off. Part-to-part trim of Ithresh replaces
+gate below its source while it is off. The clamp's gate is the Igain cascode
+line, because the switch drivers' rail vr rises to 0.94 V at slow_cold, where
+a clamp on it stole 0.2 nA of Iwidth in the high state. Part-to-part trim of Ithresh replaces
 PTAT compensation.
 
 The Igain diode and Igain are equal 6 um strips of 30 devices, one for the
@@ -240,10 +242,11 @@ ith_dac is not drawn yet.
 8 Limitations
 -------------
 
-Ramp thresholds carry a rate-dependent lag. At slow_cold the width is
-1.36 nA with ramps of 0.025 nA/ms, under the 1.5 nA limit, against 1.60 nA
-at the 0.25 nA/ms of the table, and at tt it is 1.95 nA (lone runs,
-schematic, before trim). One trim run takes over 30 minutes, so the
+Ramp thresholds carry a rate-dependent lag, because n0 charges the
+ith_dac unit drains on its way up from the fold. At slow_cold Ith,high
+reads 3.59 nA at the 0.25 nA/ms of the table and 3.40 nA at 0.025 nA/ms,
+and the DC value is near 3.35 nA. The width reads 2.22 nA and 1.98 nA at
+those rates (lone runs, schematic, no mismatch, before trim). One trim run takes over 30 minutes, so the
 trimmed rows are not measured in CI. Mismatch samples at slow_cold mostly
 fail their operating point. Neither the model, the logic testbench, the flow
 nor the layout of ith_dac is built yet.

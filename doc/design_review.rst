@@ -29,10 +29,10 @@ not built yet.
        fold and feeds current back into n0 before the cell flips.
      - serious
      - No cascode on n0. M3 is sixteen minimum devices in series. M6 is
-       sixteen in series with a source clamp (MK6) that holds its gate below
-       its source while it is off.
+       sixteen in series with a source clamp (MK6, gate on the Igain cascode
+       line core_i) that holds its gate below its source while it is off.
      - Run: the hyst bench prints I(M3) and I(M6) at 0.95 Ith,high at every
-       corner. I(M6) is 0.76 pA at tt and 2.2 pA at fast_hot, under 2 pA and 16 pA. I(M3) is 2.7 pA at tt and 187 pA at fast_hot, under 250 pA. At slow_cold both are under 0.001 pA (lone hyst run).
+       corner. I(M6) is 0.76 pA at tt and 1.4 pA at fast_hot, under 2 pA and 16 pA. I(M3) is 2.7 pA at tt and 182 pA at fast_hot, under 250 pA. At slow_cold both are under 0.001 pA (lone hyst runs, schematic, with the clamp MK6 on core_i).
    * - R2
      - fast_hot, dnl bench. Equal off-leakage of one switch per bit adds
        +0.52 LSB to the MSB step.
@@ -157,11 +157,12 @@ not built yet.
        cell has one state (doc/failures.rst, items 10 and 11).
      - Run: the ramp bench takes the input through both thresholds at
        0.1 nA/ms at every corner, and both flips pass at tt (Ith,high
-       3.25 nA, Ith,low 1.20 nA), slow_cold (3.48, 2.02 nA) and fast_hot
-       (3.03, 1.26 nA), in lone runs on the schematic. These ramp
-       thresholds sit up to 0.12 nA under those of the 0.25 nA/ms hyst ramp,
-       a rate-dependent lag that the agree bench is meant to bound against
-       DC sweeps at tt.
+       3.25 nA, Ith,low 1.20 nA), slow_cold (3.48, 1.40 nA, with the clamp
+       MK6 on core_i) and fast_hot (3.03, 1.26 nA), in lone runs on the
+       schematic. These ramp thresholds sit up to 0.12 nA under those of
+       the 0.25 nA/ms hyst ramp, a rate-dependent lag that the agree bench
+       is meant to bound against DC sweeps at tt (doc/failures.rst,
+       item 17).
 
 Block runs
 ----------

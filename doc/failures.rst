@@ -207,8 +207,48 @@ above the best code that the trim bench takes from 0.25 nA/ms ramps at tt
 and fast_hot, which the same lag would explain. The agree bench, which compares ramps with DC sweeps at tt,
 runs past its 20 minute limit in the DC sweeps. This is open on two counts.
 The hyst bench needs a slower ramp near each edge, or a DC sweep over a
-narrow window, at a CPU cost that CI does not have yet, and the circuit needs
-a wider window at slow_cold, whose cause is not found.
+narrow window, at a CPU cost that CI does not have yet. The narrow window at
+slow_cold had a cause in the circuit, which item 18 mends.
+
+After that repair, ramps at four rates at slow_cold (schematic channel with
+the extracted dh_core, no mismatch, before trim, scratch decks made from the
+hyst bench) give the following thresholds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rate (nA/ms)
+     - Ith,high (nA)
+     - Ith,low (nA)
+     - Width (nA)
+   * - 0.25
+     - 3.587
+     - 1.366
+     - 2.22
+   * - 0.1
+     - 3.494
+     - 1.404
+     - 2.09
+   * - 0.05
+     - 3.438
+     - 1.418
+     - 2.02
+   * - 0.025
+     - 3.403
+     - 1.426
+     - 1.98
+
+The lag of Ith,high falls as the rate to the power 0.75 or so, so about
+0.05 nA of it is still left at 0.025 nA/ms, and the DC Ith,high at slow_cold
+is near 3.35 nA, 0.24 nA under the hyst bench's figure. Ith,low lags far
+less. The lag is the charge of n0: just above Ith,high the overdrive is a
+few pA, and n0 has to rise from the fold carrying the drains of all 151
+ith_dac units, because the shield MSH stays in triode until n0 passes vr
+less a threshold (about 0.5 V at slow_cold). On the way down n0 starts high,
+where the shield has cut the drains off. The DC width estimated from the
+table is about 1.9 nA at slow_cold, inside the limit, and the hyst bench
+reads every width wider than DC by up to 0.3 nA. Ith,high is read high by
+the same lag, which the trimmed rows will meet.
 
 18. The feedback clamp stole Iwidth at slow_cold
 ------------------------------------------------

@@ -54,19 +54,23 @@ core, and they were not compared here.
 | Figure | tt | slow_cold | fast_hot | Limit | Bench |
 |---|---|---|---|---|---|
 | Ith,high at mid code | 3.37 nA | 3.59 nA | 3.14 nA | | hyst |
-| Ith,low at mid code | 1.15 nA | 1.99 nA | 1.19 nA | | hyst |
-| Hysteresis width | 2.22 nA | 1.60 nA | 1.95 nA | 1.5 to 2.5 nA | hyst |
-| I(M3), I(M6) at 0.95 Ith,high | 2.7 pA, 0.76 pA | under 0.001 pA | 184 pA, 0.41 pA | 250 pA, 2 pA (tt) and 16 pA | hyst |
+| Ith,low at mid code | 1.14 nA | 1.37 nA | 1.19 nA | | hyst |
+| Hysteresis width | 2.23 nA | 2.22 nA | 1.95 nA | 1.5 to 2.5 nA | hyst |
+| I(M3), I(M6) at 0.95 Ith,high | 2.7 pA, 0.76 pA | under 0.001 pA | 182 pA, 1.4 pA | 250 pA, 2 pA (tt) and 16 pA | hyst |
 | High and low state held 20 ms at 2.5 nA | 1 and 1 | 1 and 1 | 1 and 1 | 1 | hold |
 | Supply power, high and low state at 2.5 nA | 46.5 nW, 36.8 nW | 42.1 nW, 33.1 nW | 53.8 nW, 42.8 nW | 80 nW at tt | hold |
 | Delay, 0 to 5 nA step | 0.55 ms | 0.55 ms | 0.53 ms | 1 ms | delay |
-| Thresholds at 0.1 nA/ms | 3.25 nA, 1.20 nA | 3.48 nA, 2.02 nA | 3.03 nA, 1.26 nA | both flips | ramp |
+| Thresholds at 0.1 nA/ms | 3.25 nA, 1.20 nA | 3.48 nA, 1.40 nA | 3.03 nA, 1.26 nA | both flips | ramp |
 | Code landed and pattern, after trim | 20, correct | 18, correct | 27, correct | correct | function |
 
 Thresholds come from input ramps of 0.25 nA/ms near each edge, and they
-carry a rate-dependent lag. At 0.025 nA/ms the width at slow_cold is
-1.36 nA, under the 1.5 nA limit, against 1.60 nA in the table, and at tt it
-is 1.95 nA (`doc/failures.rst`, item 17, and `signoff/pending`).
+carry a rate-dependent lag, because n0 charges the ith_dac unit drains on
+its way up from the fold. At slow_cold Ith,high reads 3.59, 3.49, 3.44 and
+3.40 nA at 0.25, 0.1, 0.05 and 0.025 nA/ms, and the width 2.22 to 1.98 nA,
+so the DC width is near 1.9 nA and Ith,high near 3.35 nA there
+(`doc/failures.rst`, item 17). The width at slow_cold was 1.60 nA at
+0.25 nA/ms until the feedback clamp MK6 was moved off vr
+(`doc/failures.rst`, item 18).
 
 The drawn dh_core passes DRC and LVS, takes 1284 um2, and its Igain is
 1.999 times its bias at every corner on the extracted netlist (`signoff run
