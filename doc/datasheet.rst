@@ -242,10 +242,10 @@ ith_dac is not drawn yet.
 8 Limitations
 -------------
 
-Ramp thresholds carry a rate-dependent lag, because n0 charges the
-ith_dac unit drains on its way up from the fold. At slow_cold Ith,high
-reads 3.59 nA at the 0.25 nA/ms of the table and 3.40 nA at 0.025 nA/ms,
-and the DC value is near 3.35 nA. The width reads 2.22 nA and 1.98 nA at
+Ramp thresholds carry a rate-dependent lag, because n0 climbs through
+the knee of the Ithresh sink with an overdrive of a few pA. At slow_cold
+Ith,high reads 3.59 nA at the 0.25 nA/ms of the table and 3.40 nA at
+0.025 nA/ms, and the DC value is near 3.39 nA. The width reads 2.22 nA and 1.98 nA at
 those rates (lone runs, schematic, no mismatch, before trim). One trim run takes over 30 minutes, so the
 trimmed rows are not measured in CI. Mismatch samples at slow_cold mostly
 fail their operating point. Neither the model, the logic testbench, the flow

@@ -238,17 +238,32 @@ hyst bench) give the following thresholds.
      - 1.426
      - 1.98
 
-The lag of Ith,high falls as the rate to the power 0.75 or so, so about
-0.05 nA of it is still left at 0.025 nA/ms, and the DC Ith,high at slow_cold
-is near 3.35 nA, 0.24 nA under the hyst bench's figure. Ith,low lags far
-less. The lag is the charge of n0: just above Ith,high the overdrive is a
-few pA, and n0 has to rise from the fold carrying the drains of all 151
-ith_dac units, because the shield MSH stays in triode until n0 passes vr
-less a threshold (about 0.5 V at slow_cold). On the way down n0 starts high,
-where the shield has cut the drains off. The DC width estimated from the
-table is about 1.9 nA at slow_cold, inside the limit, and the hyst bench
-reads every width wider than DC by up to 0.3 nA. Ith,high is read high by
-the same lag, which the trimmed rows will meet.
+The lag of Ith,high falls as the rate to the power 0.75 or so, and Ith,low
+lags far less. Two more runs at slow_cold saved n0 on the way up. At
+0.025 nA/ms n0 passes 0.1 V at 3.31 nA, 0.3 V at 3.38 nA and half the supply
+at 3.40 nA, where the output flips within 0.04 ms. At 0.25 nA/ms it passes
+0.1 V only at 3.39 nA and half the supply at 3.59 nA. The lag is therefore
+n0's climb through the knee of the Ithresh sink, where the sink's output
+conductance falls steeply and the overdrive is a few pA, and not the output
+stage. The DC Ith,high at slow_cold lies near 3.39 nA, about 0.2 nA under
+the hyst bench's figure, and the DC width near 1.96 nA, inside the limit.
+A lower gate on the shield MSH, which would take the unit drains off n0
+sooner, was tried in the same scratch decks with a source in place of vr.
+At 0.80 V in place of 0.94 V it cut the lag at 0.25 nA/ms by 12 pA only,
+and at 0.65 V the array left saturation and Ithresh collapsed, so the drains
+must follow n0 through the knee. The hyst bench reads every width wider
+than DC by up to 0.3 nA, and Ith,high high by the same lag, which the trim
+bench's choice of best code also meets.
+
+The DC sweeps of the agree bench were timed at tt in a scratch deck with
+their windows set from the hyst figures. Each point missed its Newton
+iterations, failed source stepping and ended in a transient operating
+point, about 32 s a point, with or without a 100 TOhm shunt on every node
+(rshunt). A 45-point sweep then takes about 24 minutes, and a transient
+operating point of a bistable cell may land in either state, so the sweeps
+were stopped after 14 points. KLU as the solver fails the first operating
+point of the hyst bench at tt, and a larger largest step (200 us in place
+of 50 us) saves no time, because the step is set by the error control.
 
 18. The feedback clamp stole Iwidth at slow_cold
 ------------------------------------------------
@@ -275,3 +290,28 @@ Two other cures were run and not taken: MK6 as 12 in series on vr (62 pA
 in the high state at slow_cold, and a transient that stopped) and 8 in
 series on core_i (1.5 pA, but M6 at 9.5 pA at fast_hot). dh_core lost its vr
 port.
+
+19. Gate current of the copies lowers Ithresh
+---------------------------------------------
+
+The ithresh bench drives 5 nA into ith_i, holds vr at 0.70 V and n0 at
+0.6 V, and sets code 10000, where Ithresh should be 0.70 of the diode
+current. On the xschem netlist of ith_dac it gave 0.666 at tt, 0.656 at
+slow_cold and 0.632 at fast_hot, under the 0.665 of its row. Code 0 gave
+0.480 at tt, so the base copy is 4% low as well.
+
+The drain voltage is not the cause. A reduced mirror of 8 diode strips and 4
+copy strips, each 170 in series of 1.6/0.13 um, split as drawn and fed
+0.5 nA at tt, gave a ratio of 0.479 with the copy drains at 0.42 V and 0.479
+with them at 0.25 V, the diode's own voltage. With the copies' gate line and
+sources each taken through a 0 V source, the copy sources carried 246.7 pA
+against the diode's 246.2 pA for the same four strips, while their drains
+carried 239.4 pA. The other 7.4 pA, 1.9 pA for each strip and 3% of a unit,
+entered through the gates, which the kit's model gives gate tunnelling
+current at 0.25 V. Each unit's 35 um2 of gate thus feeds its own source, so
+the copy takes that much less from n0, and the diode does not see the
+difference because its gate current is part of its input.
+
+This is still open. The row stays at 0.665 to 0.735, and a cure (a smaller
+gate area for each unit, a larger unit current, or a diode loaded with the
+same gate current) has not been run.

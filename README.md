@@ -64,10 +64,11 @@ core, and they were not compared here.
 | Code landed and pattern, after trim | 20, correct | 18, correct | 27, correct | correct | function |
 
 Thresholds come from input ramps of 0.25 nA/ms near each edge, and they
-carry a rate-dependent lag, because n0 charges the ith_dac unit drains on
-its way up from the fold. At slow_cold Ith,high reads 3.59, 3.49, 3.44 and
-3.40 nA at 0.25, 0.1, 0.05 and 0.025 nA/ms, and the width 2.22 to 1.98 nA,
-so the DC width is near 1.9 nA and Ith,high near 3.35 nA there
+carry a rate-dependent lag, because n0 climbs through the knee of the
+Ithresh sink with an overdrive of a few pA. At slow_cold Ith,high reads
+3.59, 3.49, 3.44 and 3.40 nA at 0.25, 0.1, 0.05 and 0.025 nA/ms, and the
+width 2.22 to 1.98 nA, so the DC width is near 1.96 nA and Ith,high near
+3.39 nA there
 (`doc/failures.rst`, item 17). The width at slow_cold was 1.60 nA at
 0.25 nA/ms until the feedback clamp MK6 was moved off vr
 (`doc/failures.rst`, item 18).
