@@ -10,7 +10,7 @@ MAIN      := signoff/senseamp.toml
 export OPENBLAS_NUM_THREADS = 1
 export OMP_NUM_THREADS      = 1
 
-.PHONY: all build check tests signoff clean
+.PHONY: all build check tests lint logic flow signoff clean
 
 all: build
 	$(SIGNOFF) sim $(MAIN) function --corner tt
@@ -30,12 +30,21 @@ build: netlists cosim layout
 # Tests and sign-off
 # ---------------------------------------------------------------------------
 
-check: build synth
+check: build synth lint
 	$(MAKE) --no-print-directory tests
 	$(MAKE) --no-print-directory signoff
 
 tests:
 	$(PYTHON) -m pytest -q tests
+
+lint:
+	verilator --lint-only -Wall rtl/sar_trim.sv
+
+logic:
+	$(PYTHON) benches/logic/run.py
+
+flow:
+	flow/run.sh
 
 # Every configuration runs whole, and the pending list is printed even when
 # one of them fails, so the log always shows what is still open.
