@@ -1,20 +1,33 @@
 # ---------------------------------------------------------------------------
-# layout.mk   Magic layout of dh_core
+# layout.mk   Magic layouts of dh_core and ith_dac
 # ---------------------------------------------------------------------------
 
 MAGIC          ?= magic
 LAYOUT_DIR     := build/layout
 LAYOUT_RC      := /opt/pdk/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS        := dh_core ith_dac
 
 .PHONY: layout
 
-layout: $(LAYOUT_DIR)/dh_core.gds
+layout: $(LAYOUTS:%=$(LAYOUT_DIR)/%.gds)
 
 # Magic reads no file from HOME when its rcfile is given, and stdin is
 # closed so that a failed command ends the batch run instead of waiting.
-$(LAYOUT_DIR)/dh_core.gds: layout/dh_core.tcl
+$(LAYOUT_DIR)/%.gds: layout/%.tcl
 	@mkdir -p $(LAYOUT_DIR)
 	@rm -f $@
-	$(MAGIC) -dnull -noconsole -rcfile $(LAYOUT_RC) layout/dh_core.tcl < /dev/null > $(LAYOUT_DIR)/dh_core.log 2>&1 \
-	    || { cat $(LAYOUT_DIR)/dh_core.log; exit 1; }
-	@test -s $@ || { cat $(LAYOUT_DIR)/dh_core.log; echo "magic wrote no $@" >&2; exit 1; }
+	$(MAGIC) -dnull -noconsole -rcfile $(LAYOUT_RC) $< < /dev/null > $(LAYOUT_DIR)/$*.log 2>&1 \
+	    || { cat $(LAYOUT_DIR)/$*.log; exit 1; }
+	@test -s $@ || { cat $(LAYOUT_DIR)/$*.log; echo "magic wrote no $@" >&2; exit 1; }
+
+# ---------------------------------------------------------------------------
+# LVS netlist of ith_dac as drawn
+# ---------------------------------------------------------------------------
+
+# The layout gives every unit its own strip and internal nodes, where the
+# schematic merges each group into one stack.
+netlists: $(NETLIST_DIR)/ith_dac_drawn.spice
+
+$(NETLIST_DIR)/ith_dac_drawn.spice: layout/ith_dac_drawn.py xschem/leaves.py
+	@mkdir -p $(NETLIST_DIR)
+	$(PYTHON) layout/ith_dac_drawn.py $@
