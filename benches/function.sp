@@ -78,6 +78,7 @@ xload  outb out vdb 0  sg13g2_buf_1
 .control
 save v(out) v(high) v(low) v(t4_a) v(t3_a) v(t2_a) v(t1_a) v(t0_a) v(done_a) v(apply_a)
 tran 10u 60m 0 50u
+wrdata function.dat v(t4_a) v(t3_a) v(t2_a) v(t1_a) v(t0_a) v(apply_a) v(done_a) v(out)
 
 * Landed code and done
 meas tran b4 find v(t4_a) at=41.5m

@@ -24,16 +24,27 @@ DRIFT_TEMPS = (0, 70)
 # Code choice: nominal step for the first guess, and ramps after the search
 LSB_NA      = 0.0625
 EXTRA_RAMPS = 4
+RETRIES     = 2
 
 # Times in s, currents in A, rates in A/s
 SEARCH_END  = 42e-3
 HOLD_READ   = 0.5e-3
-SETTLE      = 3e-3
+
+# After the supply ramp the cell can start high, and at slow_cold it fell
+# only at 3.05 ms, so a ramp at a held code starts at 6 ms.
+SETTLE      = 6e-3
 INPUT_LOW   = 0.1e-9
-SLOW_FROM   = 1.5e-9
-SLOW_TO     = 5.5e-9
-FAST_RATE   = 2e-6
-SLOW_RATE   = 0.25e-6
+FAST_RATE   = 0.5e-6
+SLOW_RATE   = 0.025e-6
+
+# Ith,high comes from a slow ramp through a window around a guess. At
+# 0.25 nA/ms n0 climbs the knee of the Ithresh sink so late that Ith,high
+# reads 0.2 nA high at slow_cold; at 0.025 nA/ms it reads within about
+# 0.02 nA of DC (doc/failures.rst, item 17). A flip in the first part of the
+# window still carries the input node's lag from the fast approach, so it
+# counts as below the window.
+WINDOW      = 0.25e-9
+EARLY       = 0.05e-9
 
 MARKER      = "@@trim"
 ARRAY       = "@n.xdut.xith.xmsh.nsg13_lv_nmos[ids]"
@@ -191,16 +202,22 @@ def printed(lines, name):
 # Analyses
 # ---------------------------------------------------------------------------
 
-# Every ramp crosses the whole slow window, whatever code it is at. The slow
-# part costs about 20 time points a millisecond, far less than the second
-# supply ramp that a narrow window around a wrong guess would need.
-def ramp(start, base):
-    """Input held at base until start, fast to SLOW_FROM, then slow to SLOW_TO."""
-    fast_end = start + (SLOW_FROM - base) / FAST_RATE
-    stop = fast_end + (SLOW_TO - SLOW_FROM) / SLOW_RATE
-    points = [(0, base), (start, base), (fast_end, SLOW_FROM), (stop, SLOW_TO)]
+def ramp(start, base, centre):
+    """Input held at base until start, fast to the window, then slow through it."""
+    low, high = centre - WINDOW, centre + WINDOW
+    fast_end = start + (low - base) / FAST_RATE
+    stop = fast_end + (high - low) / SLOW_RATE
+    points = [(0, base), (start, base), (fast_end, low), (stop, high)]
     text = " ".join(f"{time:.9g} {current:.9g}" for time, current in points)
     return f"alter @isens[pwl] = [ {text} ]", stop
+
+
+class Outside(Exception):
+    """The flip fell outside the slow window; holds the direction to move it."""
+
+    def __init__(self, shift):
+        super().__init__(shift)
+        self.shift = shift
 
 
 def hold_code(code, vdd):
@@ -208,17 +225,26 @@ def hold_code(code, vdd):
     return [f"alter @vt{bit}f[pwl] = [ 0 0 1e-3 {vdd if code >> bit & 1 else 0} ]" for bit in range(5)]
 
 
-def read_ramp(session, folder, name, stop, vdd):
+def read_ramp(session, folder, name, stop, vdd, centre):
     # Array current at the top of the ramp, with the cell high
     lines = session.run(f"wrdata {name} i(vmeas) v(out)",
                         f"meas tran array find {ARRAY} at={stop:.9g}")
-    return upward_threshold(folder / name, vdd), printed(lines, "array") * 1e9
+    try:
+        value = upward_threshold(folder / name, vdd)
+    except SweepError as error:
+        if "never crosses" in str(error):
+            raise Outside(+1) from None
+        raise
+    if value * 1e-9 < centre - WINDOW + EARLY:
+        raise Outside(-1)
+    return value, printed(lines, "array") * 1e9
 
 
 # The up-ramp at the searched code runs in the transient of the search, with
 # the logic holding the code, which saves one supply ramp (about 2300 points).
 def search(session, folder, name_of, vdd):
-    setup, stop = ramp(SEARCH_END, 0)
+    centre = TARGET_NA * 1e-9
+    setup, stop = ramp(SEARCH_END, 0, centre)
     lines = session.run(
         setup,
         f"tran 10u {stop:.9g} {SEARCH_END:.9g} 50u",
@@ -233,19 +259,29 @@ def search(session, folder, name_of, vdd):
     if printed(lines, "done_end") < vdd / 2:
         raise RuntimeError("the search did not finish (done low at the end)")
     print(f"search_code {code}", file=sys.stderr)
-    return code, read_ramp(session, folder, name_of(code), stop, vdd)
+    try:
+        return code, read_ramp(session, folder, name_of(code), stop, vdd, centre)
+    except Outside as outside:
+        centre += outside.shift * (2 * WINDOW - EARLY)
+        return code, ramp_at(session, folder, name_of(code), code, vdd, centre)
 
 
-def ramp_at(session, folder, name, code, vdd):
-    setup, stop = ramp(SETTLE, INPUT_LOW)
-    session.run(
-        "alter vsel dc = 1",
-        "alter @vrst[pwl] = [ 0 0 1 0 ]",
-        *hold_code(code, vdd),
-        setup,
-        f"tran 10u {stop:.9g} {SETTLE:.9g} 50u",
-    )
-    return read_ramp(session, folder, name, stop, vdd)
+def ramp_at(session, folder, name, code, vdd, centre):
+    """Ith,high at a held code, moving the window until the flip lies in it."""
+    for _ in range(RETRIES + 1):
+        setup, stop = ramp(SETTLE, INPUT_LOW, centre)
+        session.run(
+            "alter vsel dc = 1",
+            "alter @vrst[pwl] = [ 0 0 1 0 ]",
+            *hold_code(code, vdd),
+            setup,
+            f"tran 10u {stop:.9g} {SETTLE:.9g} 50u",
+        )
+        try:
+            return read_ramp(session, folder, name, stop, vdd, centre)
+        except Outside as outside:
+            centre += outside.shift * (2 * WINDOW - EARLY)
+    raise RuntimeError(f"code {code}: no flip inside the slow window after {RETRIES + 1} ramps")
 
 
 # ---------------------------------------------------------------------------
@@ -287,6 +323,16 @@ def next_code(ith):
     return min(max(math.floor(place) + 1, max(ith) + 1), CODES - 1)
 
 
+def guess(ith, step):
+    """Ith,high expected at step, in nA, from the codes measured so far."""
+    nearest = min(ith, key=lambda code: abs(code - step))
+    slope = LSB_NA
+    if len(ith) > 1:
+        codes = sorted(ith)
+        slope = max((ith[codes[-1]] - ith[codes[0]]) / (codes[-1] - codes[0]), LSB_NA / 2)
+    return ith[nearest] + (step - nearest) * slope
+
+
 def describe(ith):
     return ", ".join(f"{ith[code]:.4f} nA at code {code}" for code in sorted(ith))
 
@@ -309,7 +355,8 @@ def trim(session, folder, vdd):
         if bracket(ith) is not None:
             break
         step = next_code(ith)
-        ith[step], arrays[step] = ramp_at(session, folder, name_of(step), step, vdd)
+        centre = guess(ith, step) * 1e-9
+        ith[step], arrays[step] = ramp_at(session, folder, name_of(step), step, vdd, centre)
     if bracket(ith) is None:
         raise RuntimeError(f"no two neighbouring codes bracket {TARGET_NA} nA after "
                            f"{len(ith)} ramps: {describe(ith)}")
@@ -335,7 +382,7 @@ def drift(session, folder, vdd):
     worst = 0.0
     for temp in DRIFT_TEMPS:
         session.run(f"option temp={temp}")
-        value, _ = ramp_at(session, folder, f"drift_{temp}.dat", code, vdd)
+        value, _ = ramp_at(session, folder, f"drift_{temp}.dat", code, vdd, reference * 1e-9)
         figures[f"ith_high_{temp}c_na"] = value
         worst = max(worst, abs(value - reference) / reference * 100)
     figures["ith_high_drift_pct"] = worst

@@ -24,8 +24,29 @@ Ithresh sink. Once the copy exceeds Ithresh, n0 rises, M3 switches Igain
 which M9 copies back into n0. The cell then stays high until the input falls
 by Iwidth.
 
-2 Pins
-------
+The blocks of the channel and their bias lines are shown below.
+
+::
+
+                vdd                            vdd
+                 |                              |
+    sensor   +-----------+  n0   +---------+  outp  +-----------+
+    ---iin-->| in_mirror |--+--->| dh_core |------->| out_stage |---out---> sar_trim, tester
+             +-----------+  |    +---------+        +-----------+
+                            |       ^    | nfb            ^
+                       +---------+  |  +--------+         |
+          t[4:0] ----->| ith_dac |  |  | iw_dac |<----- w[2:0] (pins)
+                       +---------+  |  +--------+         |
+                            ^       |       ^             |
+                            +-------+-------+-------------+
+                                    | ith_i iw_i core_i out_i vr
+                              +-----------+
+                 iref 5 nA -->| bias_dist |
+                              +-----------+
+    sar_trim (SystemVerilog): clk rst_n start out -> t[4:0] apply done
+
+2 Pins and operating conditions
+-------------------------------
 
 The pins of the top cell ``senseamp`` are listed below.
 
@@ -54,16 +75,42 @@ The pins of the top cell ``senseamp`` are listed below.
      - output
      - logic level, high above Ith,high until below Ith,low
 
+The channel is specified over the conditions below. The three corners of
+section 5 sit at their ends.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Supply vdd
+     - 1.08 to 1.32 V
+   * - Temperature
+     - 0 to 70 C
+   * - Process
+     - IHP SG13G2, sg13_lv devices, ss to ff
+   * - Reference iref
+     - 5 nA
+   * - Sensor source
+     - current source with 10 GOhm in parallel with 10 pF
+   * - Trim clock
+     - 4.096 kHz
+   * - Iwidth code w
+     - 100b (2.0 nA) for the characteristics of section 5
+
 3 Trim logic
 ------------
 
 ``sar_trim`` runs from a 4.096 kHz clock. After ``start`` each of the five
 trials holds ``apply`` low for 4 cycles, so the tester current is off and the
 cell resets, then high for 24 cycles while the tester sinks 3.5 nA from
-``iin``. ``out`` passes a two-flop synchroniser and is sampled on the last
-apply edge. A high ``out`` keeps the bit under test. The code changes only at
-the start of a reset phase, MSB first, and ``done`` rises after the fifth
-trial. The search lands on the last code whose Ith,high is below 3.5 nA.
+``iin``. ``out`` passes a two-flop synchroniser, so the decision taken on
+the last apply edge reads ``out`` as it stood 22 cycles (5.37 ms) after
+``apply`` rose. A high ``out`` keeps the bit under test. The code changes
+only at the start of a reset phase, MSB first, and ``done`` rises after the
+fifth trial. The search lands on the last code whose Ith,high is below
+3.5 nA, or on code 0 when every code lies above it. A ``start`` during a
+search or after ``done`` is ignored, and only ``rst_n`` re-arms the search.
 
 .. list-table::
    :header-rows: 1
@@ -93,13 +140,56 @@ trial. The search lands on the last code whose Ith,high is below 3.5 nA.
      - output
      - search finished, code held
 
+The logic is checked by a self-checking testbench in Icarus
+(``benches/logic``), whose channel model moves Ith,high with the code by
+the nominal 0.0625 nA step from 3.37 nA at mid code. It places 3.5 nA at
+every quarter code from below code 0 to above code 31, lets the comparator
+settle early, late, or 1 us before the deciding edge, resets in the middle
+of searches, pulses ``start`` again, and holds the code for 2000 cycles after
+``done``. A reset test counts unknown output bits at 506 points. The stock
+OpenROAD flow of the kit places and routes the logic with the slow and fast
+Liberty corners and a 5% derate (``flow/run.sh``). The table gives the
+figures of lone runs of both benches (``signoff sim``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - Failed checks of the testbench (461 searches, 202802 checks)
+     - 0
+     - 0
+   * - Unknown output bits after reset
+     - 0
+     - 0
+   * - Verilator lint warnings (``-Wall``)
+     - 0
+     -
+   * - Cells after synthesis, flip-flops among them
+     - 113, 22
+     -
+   * - Routing violations
+     - 0
+     - 0
+   * - Worst slack, slow corner (hold)
+     - 0.296 ns
+     - 0 or more
+   * - Worst slack, fast corner (hold)
+     - 0.124 ns
+     - 0 or more
+
 4 Legal pin settings
 --------------------
 
 Ith,low must stay at 0.5 nA or more, or the cell never resets. From the
 design values of the two arrays, each Iwidth code needs at least the Ithresh
-code below. These pairs are computed from the design values and were not
-simulated.
+code below. These pairs are computed from the design values. The legal bench
+checks the pair nearest its edge at mid code, w = 111b with t = 10000b, where
+the design Ith,low is 0.75 nA. From a supply ramp, its input rises to 5 nA,
+holds at 2.5 nA, falls to 0.5 nA, holds at 2.5 nA and rises again, and out
+followed every event at tt, slow_cold and fast_hot (lone runs of the legal
+bench, schematic channel with the extracted dh_core, no mismatch, untrimmed).
 
 .. list-table::
    :header-rows: 1
@@ -174,11 +264,97 @@ with the extracted dh_core. Every unmet row is listed in
      - function
 
 The trim, drift and dnl benches are cut at one minute in CI for their CPU
-time, so Ith,high after trim and the MSB step are not measured there. The
-plot below is drawn by ``doc/plots.py`` from earlier hyst runs at tt and
-fast_hot, on the schematic before dh_core was drawn.
+time, so Ith,high after trim and the MSB step are not measured there. Single
+trim runs outside CI (schematic with the extracted dh_core, no mismatch,
+after trim) land on the best code at every corner, as the table below gives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Code after the search
+     - 20
+     - 18
+     - 28
+   * - Ith,high after trim
+     - 3.496 nA
+     - 3.525 nA
+     - 3.523 nA
+   * - Ith,high at the neighbouring code
+     - 3.553 nA (21)
+     - 3.462 nA (17)
+     - 3.476 nA (27)
+   * - CPU time of the run
+     - 855 s
+     - 1873 s
+     - 549 s
+
+The plots below are drawn by ``doc/plots.py`` from the run folder of
+``signoff run``. The hysteresis comes from the hyst bench and the trim
+search from the function bench at tt.
 
 .. image:: hysteresis.png
+
+.. image:: trim_search.png
+
+5.1 Model
+~~~~~~~~~
+
+A Python model (``model/``) gives Ith,high and Ith,low from Ithresh against
+code, Iwidth, the input mirror's ratio, the 10 GOhm sensor shunt and the
+leakage that dh_core returns into n0 just below the fold. Its parameters come
+from block runs that the model bench makes at the same corner: ith_dac,
+iw_dac and dh_core around a forced n0, each ith_dac stack read on and off,
+and in_mirror swept with n0 at the fold. The bench then ramps the whole
+channel untrimmed at mid code at 0.025 nA/ms and compares. The input noise
+is an estimate from .noise of the input branch at the model's Ith,high,
+integrated over the input pole, because ngspice's devices are silent in
+transient runs. The table below gives lone runs of the model bench
+(schematic with the extracted dh_core, no mismatch, before trim).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Ith,high at mid code, model
+     - 3.216 nA
+     - not measured
+     - 2.887 nA
+   * - Ith,high at mid code, transistors
+     - 3.264 nA
+     - not measured
+     - 2.949 nA
+   * - Model error (limit 5%)
+     - 1.50%
+     - not measured
+     - 2.10%
+   * - Code of an ideal search and of the SAR, model
+     - 21 and 20
+     - not measured
+     - 28 and 28
+   * - Input noise, estimate from .noise
+     - 2.44 pA rms
+     - not measured
+     - 2.06 pA rms
+   * - Input pole
+     - 1609 Hz
+     - not measured
+     - 1278 Hz
+
+At slow_cold the block run of the model stalls in its supply ramp
+(``doc/failures.rst``, item 21). The noise is some 400 times below the 1 nA
+margin of the held state.
+
+The plot below gives the model's Ith,high against code at tt and fast_hot,
+from the same bench in the CI run.
+
+.. image:: ith_against_code.png
 
 6 Design choices
 ----------------
@@ -237,16 +413,32 @@ The table below gives the figures of ``signoff run signoff/core.toml``.
 
 .. image:: dh_core_layout.png
 
-ith_dac is not drawn yet.
+ith_dac is drawn by ``layout/ith_dac.tcl`` in the same way. Each of its 151
+units is one strip of 170 gates, the strips sit in a common-centroid order
+with dummy strips at both ends, and the block takes 557 um by 64 um
+(35,400 um2, against the 8000 um2 of the area budget), because the series
+gates without contacts fill only 15% of the strip area with gate. The kit's
+DRC deck in sign-off finds no violation in it, run on ith_dac alone outside
+CI. LVS of the drawn block against its split netlist of 26,120 devices did
+not finish in over 20 minutes of netgen, so ith_dac is not signed off and
+every bench simulates its schematic.
+
+.. image:: ith_dac_layout.png
 
 8 Limitations
 -------------
 
-Ramp thresholds carry a rate-dependent lag, because n0 climbs through
-the knee of the Ithresh sink with an overdrive of a few pA. At slow_cold
-Ith,high reads 3.59 nA at the 0.25 nA/ms of the table and 3.40 nA at
-0.025 nA/ms, and the DC value is near 3.39 nA. The width reads 2.22 nA and 1.98 nA at
-those rates (lone runs, schematic, no mismatch, before trim). One trim run takes over 30 minutes, so the
-trimmed rows are not measured in CI. Mismatch samples at slow_cold mostly
-fail their operating point. Neither the model, the logic testbench, the flow
-nor the layout of ith_dac is built yet.
+Ramp thresholds carry a rate-dependent lag, because n0 climbs through the
+knee of the Ithresh sink with an overdrive of a few pA. At slow_cold
+Ith,high reads 3.59 nA at the 0.25 nA/ms of the hyst bench and 3.40 nA at
+0.025 nA/ms, and the DC value is near 3.39 nA. The width reads 2.22 nA and
+1.98 nA at those rates (lone runs, schematic, no mismatch, before trim). The
+trim bench reads at 0.025 nA/ms, and one trim run takes 9 to 32 minutes of
+CPU, so the trimmed rows are not measured in CI. Mismatch samples at
+slow_cold mostly fail their operating point. The model has no figure at
+slow_cold, where its block run stalls. The drawn ith_dac is not signed off,
+because its LVS does not finish, and ith_dac stays schematic in every bench.
+The Ithresh array gives 0.666, 0.656 and 0.632 of its bias at mid code at
+tt, slow_cold and fast_hot against the ideal 0.70 (ithresh bench, schematic),
+because the gate current of each copy feeds its own source, and the trim
+search takes this error out.

@@ -40,9 +40,10 @@ not built yet.
      - Every unit is switched at its own gate, so residual currents scale with
        bit weight. An off unit carries at most 10% of an on unit.
      - Run: make units gives an off unit at 0.38% of an on unit at tt, 0.02% at
-       slow_cold and 8.5% at fast_hot. The trim bench steps the array through
-       all 32 codes at every corner and sample and prints dac_monotonic
-       (not run in CI, where the trim bench is cut at one minute (B4)).
+       slow_cold and 8.5% at fast_hot. The model bench reads every ith_dac
+       stack on and off with n0 high, sums them for all 32 codes and prints
+       dac_monotonic, which is 1 at tt and fast_hot. It has no figure at
+       slow_cold, where its block run stalls (doc/failures.rst, item 21).
    * - R3
      - Thin-oxide gate current of an on-switch enters the DAC output.
      - serious
@@ -68,29 +69,42 @@ not built yet.
        below zero.
      - minor
      - The datasheet gives the legal pairs.
-     - To come: a function-bench case at w = 7 and mid code.
+     - Run: the legal bench holds w = 111b and t = 10000b and drives the
+       function bench's pattern from a supply ramp, its fall going to 0.5 nA.
+       out follows every event at tt, slow_cold and fast_hot (lone runs,
+       extracted dh_core, untrimmed).
    * - R7
      - CI time rests on no count.
      - minor
      - 4.096 kHz search clock, fine ramps only near each edge, a CPU budget
        per run.
-     - Run: one trim run took 714 s of CPU at fast_hot and over 30 minutes at tt, one dnl run about 11 and one function run 10 to 17 minutes on a loaded machine, with about 1900 devices at 10 to 15 ms a Newton iteration. The locked rows ask for about 110 runs, so trim, drift and dnl are cut at one minute in CI, and the last recorded CI run took 2833 s on 8 cores. Open.
+     - Run: one trim run took 855 s of CPU at tt, 1873 s at slow_cold and
+       549 s at fast_hot, one dnl run about 11 minutes and one function run
+       10 to 17 minutes on a loaded machine, with about 1900 devices at 10 to
+       15 ms a Newton iteration. The locked rows ask for about 110 runs, so
+       trim, drift and dnl are cut at one minute in CI. The CI wall time is
+       in the README. Open.
    * - R8
      - The trim budget left out the input-settling term.
      - minor
      - The error sum is 1.85 steps, 3.3% of 3.5 nA.
-     - Run: ith_high_trimmed at every corner over 10 samples, not measured in CI (B4).
+     - Run: single trim runs outside CI, without mismatch, give Ith,high
+       after trim of 3.496 nA at tt, 3.525 nA at slow_cold and 3.523 nA at
+       fast_hot. ith_high_trimmed over its 10 samples is not measured in CI
+       (B4).
    * - R9
      - A shared cascode in triode adds 150 fF to n0 and slows the decision.
      - minor
      - No cascode on n0, only the shield MSH, and a 24-cycle apply phase.
-     - Run: trim at slow_cold, not measured (B4).
+     - Run: a single trim run at slow_cold outside CI lands on code 18, the
+       best code, with 3.525 nA against 3.462 nA at code 17. The case with
+       Ith,high placed 0.2 step below 3.5 nA was not run.
    * - R10
      - A signed code or model error meets a lone max by its sign.
      - minor
      - Both figures are absolute values.
      - Run: code_error_lsb is printed as an absolute value by the trim bench.
-       The model error is to come with the model.
+       The model bench prints ith_high_error_pct as an absolute value.
    * - R11
      - With w = 100b, swapping w0 and w1 changes nothing.
      - minor
@@ -129,10 +143,13 @@ not built yet.
    * - B4
      - A trim run at fast_hot over its CPU budget.
      - serious
-     - The trim bench steps the array alone through every code in the high
-       state and ramps the whole channel finely only at the bracketing codes
-       and their neighbours.
-     - Run: as R7. Open.
+     - The trim bench sweeps no code range. After the search it ramps the
+       whole channel at 0.025 nA/ms through a 0.5 nA window at the searched
+       code, and at further codes chosen from the thresholds read so far,
+       until two neighbouring codes bracket 3.5 nA (two ramps at each corner
+       in the runs of R7).
+     - Run: as R7. The CPU time is still 6 to 21 times the 90 s budget, so
+       the trimmed rows are not measured in CI. Open.
    * - B5
      - The gate load of a bias line is a gain term, and the shared vbn was far
        over it.
@@ -258,4 +275,9 @@ extracted block with n0 held high, is 1.9986 to 1.9997 over tt, slow_cold
 and fast_hot. The first drawing gave 3.06, because wide strips replaced
 narrow fingers (doc/failures.rst, item 16). The project's own script for
 LU.b and the wide-line rules is not written, because sign-off's DRC judges
-both. ith_dac is not drawn (signoff/pending).
+both. ith_dac is drawn by ``layout/ith_dac.tcl`` in the same style, its
+units in a common-centroid order with dummies at both ends, over 557 um by
+64 um. ``signoff run --only drc`` on a configuration of ith_dac alone, outside
+CI, gave no violation. netgen's LVS against the drawn netlist of 26,120
+devices did not finish in over 20 minutes, so ith_dac has no LVS result and
+stays out of ``signoff/core.toml`` (signoff/pending).

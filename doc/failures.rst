@@ -265,6 +265,16 @@ were stopped after 14 points. KLU as the solver fails the first operating
 point of the hyst bench at tt, and a larger largest step (200 us in place
 of 50 us) saves no time, because the step is set by the error control.
 
+The trim bench now reads Ith,high at each code from a ramp of 0.025 nA/ms
+through a window of 0.5 nA around a guess, moving the window when the flip
+falls outside it. With it the search lands on the best code at tt (code 20,
+Ith,high 3.496 nA, against 3.553 nA at code 21, 855 s of CPU), at slow_cold
+(code 18, 3.525 nA, against 3.462 nA at code 17, 1873 s of CPU) and at
+fast_hot (code 28, 3.523 nA, against 3.476 nA at code 27, 549 s of CPU), in
+single trim runs of signoff sim with a longer time limit (schematic channel
+with the extracted dh_core, no mismatch, after trim). The 3 and 4 codes of
+difference above came from the lag of the faster ramps.
+
 18. The feedback clamp stole Iwidth at slow_cold
 ------------------------------------------------
 
@@ -312,6 +322,41 @@ current at 0.25 V. Each unit's 35 um2 of gate thus feeds its own source, so
 the copy takes that much less from n0, and the diode does not see the
 difference because its gate current is part of its input.
 
-This is still open. The row stays at 0.665 to 0.735, and a cure (a smaller
-gate area for each unit, a larger unit current, or a diode loaded with the
-same gate current) has not been run.
+This is still open. The ithresh bench of signoff/senseamp.toml prints the
+ratio at every corner and holds no row, because the trim search takes the
+error out with the rest of the Ithresh error. A cure (a smaller gate area
+for each unit, a larger unit current, or a diode loaded with the same gate
+current) has not been run.
+
+20. The cell starts high after the supply ramp at slow_cold
+-----------------------------------------------------------
+
+A trim run at slow_cold (signoff sim of the trim bench, schematic channel
+with the extracted dh_core, no mismatch) searched to code 18 and then
+stopped on the ramp at code 17, whose record showed two crossings of out.
+That ramp is a transient from 0 V supplies with the code held, and its
+record starts at 3 ms. out was still high there, because the cell can come
+up high from the supply ramp, and it fell only at 3.05 ms with the input at
+0.13 nA. The first crossing was that fall. The ramp at a held code now
+starts at 6 ms, and the rerun at slow_cold read code 17 and code 18 each
+with one rising flip. The search itself is not affected, because its first
+trial starts at 7 ms and opens with 4 cycles of apply low.
+
+21. The model's block deck stalls in its supply ramp at slow_cold
+-----------------------------------------------------------------
+
+The model bench reads ith_dac, iw_dac and dh_core around a forced n0 in one
+transient from 0 V supplies, because an operating point of these blocks is
+not their settled state (at tt the sink still read 3% low 12 ms after an
+operating point that took 40 s). At tt and fast_hot that transient takes
+about 145 s. At slow_cold its supply ramp crawls at 70 ms a Newton iteration
+and close to 7 iterations a point. Four runs of the deck's first
+milliseconds at slow_cold (schematic with the extracted dh_core, outside CI)
+failed to come near the bench's limit: 0 to 7 ms did not finish in 15
+minutes at a 200 us largest step nor in 400 s at 50 us, 0 to 1 ms took 105 s
+and 1528 points with abstol and chgtol relaxed 10 and 100 times, and 0 to
+1 ms with n0 held at 0.05 V through the ramp ran over 5 minutes and was
+stopped. The whole channel passes the same ramp at slow_cold inside its
+trim run, so the stall belongs to the forced n0 or to the blocks without
+in_mirror and out_stage, which has not been narrowed down. The model row
+at slow_cold stays open.

@@ -97,7 +97,10 @@ every corner and crossing. Their figures, and the open findings, are in
     make units      # block runs of the current sources at the three corners
     make crossings  # the same at ss 0 C 1.08 V, ff 70 C 1.08 V and ss 70 C 1.32 V
     make unit-mc    # 30-sample Monte Carlo of one ith_dac unit stack at tt
-    make layout     # the dh_core layout, by Magic from layout/dh_core.tcl
+    make layout     # the dh_core and ith_dac layouts, by Magic from layout/*.tcl
+    make lint       # Verilator lint of sar_trim
+    make logic      # testbench and reset test of sar_trim in Icarus
+    make flow       # sar_trim through the kit's stock OpenROAD flow
 
 `make check` is the test command that CI runs through `.ci/run`. It fails on
 any failed test and on any verdict other than SIGNOFF PASS or SIGNOFF OPEN.
@@ -108,8 +111,10 @@ The project needs the machine's sign-off command `signoff`, which judges the
 benches at every corner and prints the verdict as its last line. Only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in `signoff/pending`. The build also needs ngspice 45 with d_cosim and
-vlnggen, Verilator, xschem, Magic, Yosys with read_slang, the IHP SG13G2 PDK
-under `PDK_ROOT`, and Python 3 with NumPy and pytest. `doc/layout_png.py`
+vlnggen, Verilator, Icarus Verilog, xschem, Magic, Yosys with read_slang,
+OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME` (default
+/opt/orfs/flow), the IHP SG13G2 PDK under `PDK_ROOT`, and Python 3 with
+NumPy and pytest. `doc/layout_png.py`
 needs KLayout's Python module, which `$PYTHON_EXE` has.
 
 The kit's DRC deck in sign-off judges the substrate-tie distance (LU.b) and
@@ -121,10 +126,11 @@ script of its own for them.
 | Folder | Content |
 |---|---|
 | xschem/ | leaf device tables, their generator, schematics and symbols |
-| layout/ | Magic script of the dh_core layout and its build rule |
+| layout/ | Magic scripts of the dh_core and ith_dac layouts, the drawn ith_dac netlist and the build rules |
 | ip/ | hand-written top with wire loads |
 | rtl/ | sar_trim, its d_cosim wrapper and build rules |
-| benches/ | ngspice decks, the trim command bench, the block runs of the units |
+| flow/ | configuration, constraints and run script of the stock OpenROAD flow |
+| benches/ | ngspice decks, the trim command bench, the block runs of the units, the logic testbench |
 | measure/ | threshold measurement code |
 | tests/ | unit tests, planted bugs, synthetic cases |
 | signoff/ | limits copy, configurations of the channel and of the drawn core, pending list |
