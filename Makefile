@@ -10,7 +10,7 @@ MAIN      := signoff/senseamp.toml
 export OPENBLAS_NUM_THREADS = 1
 export OMP_NUM_THREADS      = 1
 
-.PHONY: all build check tests lint logic flow signoff clean
+.PHONY: all build check tests lint logic flow ithresh signoff clean
 
 all: build
 	$(SIGNOFF) sim $(MAIN) function --corner tt
@@ -45,6 +45,12 @@ logic:
 
 flow:
 	flow/run.sh
+
+# Ithresh of ith_dac alone against its bias at mid code, a record outside CI
+ithresh: build
+	for corner in tt slow_cold fast_hot; do \
+	    $(SIGNOFF) sim $(MAIN) ithresh --corner $$corner --samples 0 -j 1 || exit 1; \
+	done
 
 # Every configuration runs whole, and the pending list is printed even when
 # one of them fails, so the log always shows what is still open.

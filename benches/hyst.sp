@@ -10,10 +10,11 @@ hyst: sense channel thresholds at mid code, slow input ramps up and down
 * the low state only. The down run rises to 5 nA in 1 ms and rests 1 ms
 * there before its record starts. Near the thresholds the input moves at
 * 0.25 nA/ms, slow enough that csens and the output stage add under 0.5% to
-* either one, and at 1 nA/ms between zero and 2.2 nA on the way up and
-* between 5 and 2.6 nA on the way down, which lie outside every threshold at
-* mid code.
-.csparam tup   = {2.2m + 2.8n / 0.25n * 1m}
+* either one, and at 1 nA/ms between zero and 1 nA on the way up and
+* between 5 and 2.6 nA on the way down. The slow part starts at 1 nA, under
+* half the lowest Ith,high, so that a threshold moved by a wrong mirror
+* ratio is still read at the slow rate and not 0.5 nA late.
+.csparam tup   = {1m + 4n / 0.25n * 1m}
 .csparam tdown = {2m + 2.4m + 2.5n / 0.25n * 1m}
 
 * ---------------------------------------------------------------------------
@@ -34,7 +35,7 @@ bhalf   half  0  v={vdd/2}
 * ---------------------------------------------------------------------------
 
 vmeas   iin   isn   0
-isens   isn   0     pwl(0 0 2.2m 2.2n {2.2m + 2.8n / 0.25n * 1m} 5n)
+isens   isn   0     pwl(0 0 1m 1n {1m + 4n / 0.25n * 1m} 5n)
 rsens   iin   0     10G
 csens   iin   0     10p
 

@@ -184,12 +184,12 @@ figures of lone runs of both benches (``signoff sim``).
 
 Ith,low must stay at 0.5 nA or more, or the cell never resets. From the
 design values of the two arrays, each Iwidth code needs at least the Ithresh
-code below. These pairs are computed from the design values. The legal bench
-checks the pair nearest its edge at mid code, w = 111b with t = 10000b, where
+code below. These pairs are computed from the design values. The legal bench,
+a row of sign-off, checks the pair nearest its edge at mid code, w = 111b with t = 10000b, where
 the design Ith,low is 0.75 nA. From a supply ramp, its input rises to 5 nA,
 holds at 2.5 nA, falls to 0.5 nA, holds at 2.5 nA and rises again, and out
 followed every event at tt, slow_cold and fast_hot (lone runs of the legal
-bench, schematic channel with the extracted dh_core, no mismatch, untrimmed).
+bench, schematic, no mismatch, untrimmed).
 
 .. list-table::
    :header-rows: 1
@@ -213,10 +213,9 @@ bench, schematic channel with the extracted dh_core, no mismatch, untrimmed).
 5 Characteristics
 -----------------
 
-The figures below come from lone runs of each bench (``signoff sim``) on the
+The figures below come from the last whole CI run (``signoff run``) on the
 schematic netlists with estimated wire loads, without mismatch, before trim
-unless the row says otherwise. The sign-off run in CI gives the same rows
-with the extracted dh_core. Every unmet row is listed in
+unless the row says otherwise. Every unmet row is listed in
 ``signoff/pending`` with its reason.
 
 .. list-table::
@@ -253,20 +252,19 @@ with the extracted dh_core. Every unmet row is listed in
      - 0.53 ms
      - delay
    * - Thresholds under a 0.1 nA/ms ramp
-     - 3.25 nA, 1.20 nA
+     - 3.25 nA, 1.19 nA
      - 3.48 nA, 1.40 nA
-     - 3.03 nA, 1.26 nA
+     - 3.02 nA, 1.26 nA
      - ramp
    * - Code after trim, pattern read
      - 20, correct
      - 18, correct
-     - 27, correct
+     - 28, correct
      - function
 
 The trim, drift and dnl benches are cut at one minute in CI for their CPU
 time, so Ith,high after trim and the MSB step are not measured there. Single
-trim runs outside CI (schematic with the extracted dh_core, no mismatch,
-after trim) land on the best code at every corner, as the table below gives.
+trim runs outside CI (schematic, no mismatch, after trim) land on the best code at every corner, as the table below gives.
 
 .. list-table::
    :header-rows: 1
@@ -312,8 +310,8 @@ and in_mirror swept with n0 at the fold. The bench then ramps the whole
 channel untrimmed at mid code at 0.025 nA/ms and compares. The input noise
 is an estimate from .noise of the input branch at the model's Ith,high,
 integrated over the input pole, because ngspice's devices are silent in
-transient runs. The table below gives lone runs of the model bench
-(schematic with the extracted dh_core, no mismatch, before trim).
+transient runs. The table below gives the model bench of the last CI run
+(schematic, no mismatch, before trim).
 
 .. list-table::
    :header-rows: 1

@@ -72,7 +72,7 @@ not built yet.
      - Run: the legal bench holds w = 111b and t = 10000b and drives the
        function bench's pattern from a supply ramp, its fall going to 0.5 nA.
        out follows every event at tt, slow_cold and fast_hot (lone runs,
-       extracted dh_core, untrimmed).
+       schematic, untrimmed). It is the row legal_pair of sign-off.
    * - R7
      - CI time rests on no count.
      - minor
@@ -111,10 +111,11 @@ not built yet.
      - The planted slip swaps w0 and w2 (1.25 nA).
      - Run: the fault iw_dac_swap in signoff/senseamp.toml. A fault run outside
        CI gave widths of 1.49 nA at tt, 1.05 nA at slow_cold and 1.38 nA at
-       fast_hot, each outside 1.5 to 2.5 nA. The in_mirror_copy fault gave
-       1.76 nA at tt, and at fast_hot and slow_cold the faulted channel
-       gave no threshold (no rising flip, and a failed operating point).
-       CI judges both.
+       fast_hot, each outside 1.5 to 2.5 nA. The in_mirror_copy fault was
+       missed in one whole CI run, because the hyst ramp crossed the halved
+       threshold in its fast part. With the slow part from 1 nA it gives
+       1.36 nA at tt and 1.22 nA at fast_hot in lone runs
+       (doc/failures.rst, item 22). CI judges both faults.
    * - B1
      - fast_hot, n0 high. Gate current at the unit drains raises Ith,low and
        collapses the width.

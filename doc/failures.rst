@@ -210,9 +210,8 @@ The hyst bench needs a slower ramp near each edge, or a DC sweep over a
 narrow window, at a CPU cost that CI does not have yet. The narrow window at
 slow_cold had a cause in the circuit, which item 18 mends.
 
-After that repair, ramps at four rates at slow_cold (schematic channel with
-the extracted dh_core, no mismatch, before trim, scratch decks made from the
-hyst bench) give the following thresholds.
+After that repair, ramps at four rates at slow_cold (schematic, no mismatch,
+before trim, scratch decks made from the hyst bench) give the following thresholds.
 
 .. list-table::
    :header-rows: 1
@@ -271,8 +270,8 @@ falls outside it. With it the search lands on the best code at tt (code 20,
 Ith,high 3.496 nA, against 3.553 nA at code 21, 855 s of CPU), at slow_cold
 (code 18, 3.525 nA, against 3.462 nA at code 17, 1873 s of CPU) and at
 fast_hot (code 28, 3.523 nA, against 3.476 nA at code 27, 549 s of CPU), in
-single trim runs of signoff sim with a longer time limit (schematic channel
-with the extracted dh_core, no mismatch, after trim). The 3 and 4 codes of
+single trim runs of signoff sim with a longer time limit (schematic, no
+mismatch, after trim). The 3 and 4 codes of
 difference above came from the lag of the faster ramps.
 
 18. The feedback clamp stole Iwidth at slow_cold
@@ -322,17 +321,17 @@ current at 0.25 V. Each unit's 35 um2 of gate thus feeds its own source, so
 the copy takes that much less from n0, and the diode does not see the
 difference because its gate current is part of its input.
 
-This is still open. The ithresh bench of signoff/senseamp.toml prints the
-ratio at every corner and holds no row, because the trim search takes the
-error out with the rest of the Ithresh error. A cure (a smaller gate area
+This is still open. ``make ithresh`` runs the ithresh bench at the three
+corners outside CI, and the bench holds no row, because the trim search
+takes the error out with the rest of the Ithresh error. A cure (a smaller gate area
 for each unit, a larger unit current, or a diode loaded with the same gate
 current) has not been run.
 
 20. The cell starts high after the supply ramp at slow_cold
 -----------------------------------------------------------
 
-A trim run at slow_cold (signoff sim of the trim bench, schematic channel
-with the extracted dh_core, no mismatch) searched to code 18 and then
+A trim run at slow_cold (signoff sim of the trim bench, schematic, no
+mismatch) searched to code 18 and then
 stopped on the ramp at code 17, whose record showed two crossings of out.
 That ramp is a transient from 0 V supplies with the code held, and its
 record starts at 3 ms. out was still high there, because the cell can come
@@ -351,7 +350,7 @@ not their settled state (at tt the sink still read 3% low 12 ms after an
 operating point that took 40 s). At tt and fast_hot that transient takes
 about 145 s. At slow_cold its supply ramp crawls at 70 ms a Newton iteration
 and close to 7 iterations a point. Four runs of the deck's first
-milliseconds at slow_cold (schematic with the extracted dh_core, outside CI)
+milliseconds at slow_cold (schematic, outside CI)
 failed to come near the bench's limit: 0 to 7 ms did not finish in 15
 minutes at a 200 us largest step nor in 400 s at 50 us, 0 to 1 ms took 105 s
 and 1528 points with abstol and chgtol relaxed 10 and 100 times, and 0 to
@@ -360,3 +359,16 @@ stopped. The whole channel passes the same ramp at slow_cold inside its
 trim run, so the stall belongs to the forced n0 or to the blocks without
 in_mirror and out_stage, which has not been narrowed down. The model row
 at slow_cold stays open.
+
+22. A halved threshold read in the fast part of the hyst ramp
+-------------------------------------------------------------
+
+The planted fault in_mirror_copy (a 2:1 copy in in_mirror) was missed in a
+whole CI run. The faulted channel read widths of 1.77 nA at tt and 1.73 nA
+at fast_hot, inside the limit, and gave no figure at slow_cold, where its
+operating point failed. The hyst bench then rose at 1 nA/ms up to 2.2 nA,
+so an Ith,high halved to about 1.7 nA was crossed in the fast part and read
+2.22 nA, some 0.5 nA late. The slow part of the up ramp now starts at 1 nA,
+under half the lowest Ith,high. In lone runs (schematic, before trim) the
+faulted channel then reads 1.36 nA at tt and 1.22 nA at fast_hot, and the
+sound channel 2.2338 nA at tt against 2.2340 nA before.

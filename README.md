@@ -35,21 +35,22 @@ SystemVerilog trims Ithresh through a 5-bit array, and the channel draws about
 The six analog leaves are xschem schematics in `xschem/`, typed out by
 `xschem/make_schematics.py` from the device tables in `xschem/leaves.py`, and
 netlisted by xschem at build time. The top `ip/senseamp.spice` is hand-written
-and holds the estimated wire loads between the leaves. dh_core is also drawn
-in Magic by `layout/dh_core.tcl`, and every bench simulates its extracted
-netlist. A wire load is dropped once both ends of its net are drawn, which
-no net is yet. The datasheet is `doc/datasheet.rst`.
+and holds the estimated wire loads between the leaves. dh_core and ith_dac
+are also drawn in Magic by `layout/dh_core.tcl` and `layout/ith_dac.tcl`.
+The extracted dh_core is simulated in `signoff/core.toml` only, and the
+channel's benches simulate the schematics of every leaf. The sign-off logic
+`sar_trim` is in `rtl/`, and the Python model of the channel in `model/`.
+The datasheet is `doc/datasheet.rst`.
 
 ## 2 Results
 
 Every NMOS current source is a series stack of 0.13 um devices (revision B
 of the plan), and each NMOS block has its own diode fed by a PMOS copy of
-iref. The table below gives the figures of lone runs of each bench
-(`signoff sim signoff/senseamp.toml BENCH --corner ...`) on the schematic
-netlists with estimated wire loads, without mismatch, before trim unless the
-row says otherwise. `signoff run` in CI simulates the extracted dh_core in
-place of its schematic, so its report gives these figures with the drawn
-core, and they were not compared here.
+iref. The table below gives the figures of the last whole CI run
+(`.ci/run`, `signoff run signoff/senseamp.toml`) on the schematic netlists
+with estimated wire loads, without mismatch, before trim unless the row says
+otherwise. The trim rows come from single runs outside CI (`signoff sim` with
+a longer time limit), because CI cuts the trim bench at one minute.
 
 | Figure | tt | slow_cold | fast_hot | Limit | Bench |
 |---|---|---|---|---|---|
@@ -60,30 +61,48 @@ core, and they were not compared here.
 | High and low state held 20 ms at 2.5 nA | 1 and 1 | 1 and 1 | 1 and 1 | 1 | hold |
 | Supply power, high and low state at 2.5 nA | 46.5 nW, 36.8 nW | 42.1 nW, 33.1 nW | 53.8 nW, 42.8 nW | 80 nW at tt | hold |
 | Delay, 0 to 5 nA step | 0.55 ms | 0.55 ms | 0.53 ms | 1 ms | delay |
-| Thresholds at 0.1 nA/ms | 3.25 nA, 1.20 nA | 3.48 nA, 1.40 nA | 3.03 nA, 1.26 nA | both flips | ramp |
-| Code landed and pattern, after trim | 20, correct | 18, correct | 27, correct | correct | function |
+| Thresholds at 0.1 nA/ms | 3.25 nA, 1.19 nA | 3.48 nA, 1.40 nA | 3.02 nA, 1.26 nA | both flips | ramp |
+| Code landed and pattern, after trim | 20, correct | 18, correct | 28, correct | correct | function |
+| Ith,high after trim, single run outside CI | 3.496 nA (code 20) | 3.525 nA (code 18) | 3.523 nA (code 28) | 3.36 to 3.64 nA | trim |
+| Search against best code, single run outside CI | 0 LSB | 0 LSB | 0 LSB | 1 LSB | trim |
+| Ith,high at mid code, model and transistors | 3.215 nA, 3.264 nA | no figure | 2.887 nA, 2.949 nA | | model |
+| Model error | 1.50% | no figure | 2.10% | 5% | model |
+| Input noise, estimate from .noise | 2.44 pA rms | no figure | 2.06 pA rms | | model |
 
-Thresholds come from input ramps of 0.25 nA/ms near each edge, and they
-carry a rate-dependent lag, because n0 climbs through the knee of the
-Ithresh sink with an overdrive of a few pA. At slow_cold Ith,high reads
-3.59, 3.49, 3.44 and 3.40 nA at 0.25, 0.1, 0.05 and 0.025 nA/ms, and the
-width 2.22 to 1.98 nA, so the DC width is near 1.96 nA and Ith,high near
-3.39 nA there
-(`doc/failures.rst`, item 17). The width at slow_cold was 1.60 nA at
-0.25 nA/ms until the feedback clamp MK6 was moved off vr
-(`doc/failures.rst`, item 18).
+The thresholds of the hyst bench come from input ramps of 0.25 nA/ms near
+each edge, and they carry a rate-dependent lag, because n0 climbs through
+the knee of the Ithresh sink with an overdrive of a few pA. At slow_cold
+Ith,high reads 3.59, 3.49, 3.44 and 3.40 nA at 0.25, 0.1, 0.05 and
+0.025 nA/ms, and the width 2.22 to 1.98 nA (lone runs, schematic), so the DC
+width is near 1.96 nA and Ith,high near 3.39 nA there (`doc/failures.rst`,
+item 17). The trim bench and the model bench read Ith,high at 0.025 nA/ms.
+At slow_cold the model bench's block run stalls in its supply ramp and gives
+no figure (`doc/failures.rst`, item 21).
+
+The logic testbench around `sar_trim` reports no failed check and the reset
+test in Icarus no unknown output. The stock OpenROAD flow routes `sar_trim`
+with no violation and a worst slack of 0.296 ns at the slow corner and
+0.124 ns at the fast corner (both hold), with a 5% derate and the 4.096 kHz
+clock. The planted faults iw_dac_swap and sar_decision were caught in that
+CI run, and in_mirror_copy was missed, because the hyst ramp crossed its
+halved threshold in the fast part. The slow part now starts at 1 nA, and lone
+runs of the faulted channel read widths of 1.36 nA at tt and 1.22 nA at
+fast_hot (`doc/failures.rst`, item 22).
 
 The drawn dh_core passes DRC and LVS, takes 1284 um2, and its Igain is
 1.999 times its bias at every corner on the extracted netlist (`signoff run
-signoff/core.toml`). Over mismatch at tt, 16 of the 30 samples of the hyst
-bench gave a figure in the last whole run, whose untrimmed Ith,high spreads
-by 2.9% (sigma over mean). The trim, drift and dnl benches are cut at one
-minute in CI, because one trim run takes over 30 minutes with the stacked
-units, so the trimmed rows and the MSB step are not measured there. One dnl
-run at each corner (`signoff sim`, schematic, no mismatch) gives an MSB step
-error of -0.015 LSB at tt, +0.036 LSB at slow_cold and -0.097 LSB at
-fast_hot, in 6 to 18 minutes of CPU each. The whole CI run took 2833 s on 8
-cores before this change, against the 30 minutes that CI aims at.
+signoff/core.toml`). The drawn ith_dac has no DRC violation (sign-off's DRC
+on ith_dac alone, outside CI), but its LVS did not finish in over 20 minutes
+of netgen, so it is not signed off. Over mismatch at tt, 28 of the 30
+samples of the hyst bench gave a figure in the last CI run, and their
+untrimmed Ith,high spreads by 3.27% (sigma over mean). The trim, drift
+and dnl benches are cut at one minute in CI, because one trim run takes 9 to
+32 minutes of CPU with the stacked units, so the trimmed rows and the MSB
+step are not measured there. One dnl run at each corner (`signoff sim`,
+schematic, no mismatch) gives an MSB step error of -0.015 LSB at tt,
++0.036 LSB at slow_cold and -0.097 LSB at fast_hot. The last whole CI run
+took 3129 s on 8 cores, against the 30 minutes that CI aims at. Every open
+row is in `signoff/pending` with its reason.
 
 The block runs `make units`, `make crossings` and `make unit-mc` pass at
 every corner and crossing. Their figures, and the open findings, are in
@@ -101,6 +120,7 @@ every corner and crossing. Their figures, and the open findings, are in
     make lint       # Verilator lint of sar_trim
     make logic      # testbench and reset test of sar_trim in Icarus
     make flow       # sar_trim through the kit's stock OpenROAD flow
+    make ithresh    # Ithresh of ith_dac alone against its bias, three corners
 
 `make check` is the test command that CI runs through `.ci/run`. It fails on
 any failed test and on any verdict other than SIGNOFF PASS or SIGNOFF OPEN.
