@@ -372,8 +372,11 @@ are driven from vr, about 0.3 to 0.6 V above the gate line. M3 is sixteen
 minimum devices in series, and M6 sixteen with a source clamp that puts its
 gate below its source while it is off. The clamp's gate is the Igain cascode
 line, because the switch drivers' rail vr rises to 0.94 V at slow_cold, where
-a clamp on it stole 0.2 nA of Iwidth in the high state. Part-to-part trim of Ithresh replaces
-PTAT compensation.
+a clamp on it stole 0.2 nA of Iwidth in the high state. Part-to-part trim
+of Ithresh replaces PTAT compensation. Untrimmed, Ith,high at mid code moves
+from 3.59 nA at slow_cold to 3.14 nA at fast_hot (hyst bench, CI run), 13%
+of 3.5 nA with process, supply and temperature together, and the search
+brings it to 3.496 to 3.525 nA at the three corners (single trim runs).
 
 The Igain diode and Igain are equal 6 um strips of 30 devices, one for the
 diode and two for Igain, because the kit's model gives a strip more current

@@ -12,8 +12,7 @@ moved to stacks of minimum-length devices (revision B, B1 to B7). The table
 below holds each finding, its severity, the fix taken into the design, and
 the test or run that covers it. A run marked *run* names its result and the
 corners it was made at. Figures come from the schematic without mismatch,
-before trim, unless the entry says otherwise. *To come* marks a test that is
-not built yet.
+before trim, unless the entry says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -114,8 +113,9 @@ not built yet.
        fast_hot, each outside 1.5 to 2.5 nA. The in_mirror_copy fault was
        missed in one whole CI run, because the hyst ramp crossed the halved
        threshold in its fast part. With the slow part from 1 nA it gives
-       1.36 nA at tt and 1.22 nA at fast_hot in lone runs
-       (doc/failures.rst, item 22). CI judges both faults.
+       1.36 nA at tt and 1.22 nA at fast_hot, but its operating point
+       fails at slow_cold, so sign-off does not count it as caught
+       (doc/failures.rst, item 22, and signoff/pending).
    * - B1
      - fast_hot, n0 high. Gate current at the unit drains raises Ith,low and
        collapses the width.

@@ -371,4 +371,9 @@ so an Ith,high halved to about 1.7 nA was crossed in the fast part and read
 2.22 nA, some 0.5 nA late. The slow part of the up ramp now starts at 1 nA,
 under half the lowest Ith,high. In lone runs (schematic, before trim) the
 faulted channel then reads 1.36 nA at tt and 1.22 nA at fast_hot, and the
-sound channel 2.2338 nA at tt against 2.2340 nA before.
+sound channel 2.2338 nA at tt against 2.2340 nA before. The next CI run gave
+the same widths, and still did not count the fault as caught, because the
+faulted channel's operating point at slow_cold fails, with the transient
+fallback stopping on node iref, and a row that errs at one corner is no
+catch. A nodeset of iref at 0.45, 0.5 and 0.55 V and a gminfactor of 2 each
+left that operating point failing. This is open.

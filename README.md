@@ -84,10 +84,10 @@ test in Icarus no unknown output. The stock OpenROAD flow routes `sar_trim`
 with no violation and a worst slack of 0.296 ns at the slow corner and
 0.124 ns at the fast corner (both hold), with a 5% derate and the 4.096 kHz
 clock. The planted faults iw_dac_swap and sar_decision were caught in that
-CI run, and in_mirror_copy was missed, because the hyst ramp crossed its
-halved threshold in the fast part. The slow part now starts at 1 nA, and lone
-runs of the faulted channel read widths of 1.36 nA at tt and 1.22 nA at
-fast_hot (`doc/failures.rst`, item 22).
+CI run. in_mirror_copy is not counted as caught. Its widths are 1.36 nA at
+tt and 1.22 nA at fast_hot, outside the limit, but the faulted channel's
+operating point fails at slow_cold, and a row that errs at one corner is no
+catch (`doc/failures.rst`, item 22).
 
 The drawn dh_core passes DRC and LVS, takes 1284 um2, and its Igain is
 1.999 times its bias at every corner on the extracted netlist (`signoff run
@@ -101,7 +101,7 @@ and dnl benches are cut at one minute in CI, because one trim run takes 9 to
 step are not measured there. One dnl run at each corner (`signoff sim`,
 schematic, no mismatch) gives an MSB step error of -0.015 LSB at tt,
 +0.036 LSB at slow_cold and -0.097 LSB at fast_hot. The last whole CI run
-took 3129 s on 8 cores, against the 30 minutes that CI aims at. Every open
+took 3345 s on 8 cores, against the 30 minutes that CI aims at. Every open
 row is in `signoff/pending` with its reason.
 
 The block runs `make units`, `make crossings` and `make unit-mc` pass at
