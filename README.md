@@ -101,7 +101,7 @@ and dnl benches are cut at one minute in CI, because one trim run takes 9 to
 step are not measured there. One dnl run at each corner (`signoff sim`,
 schematic, no mismatch) gives an MSB step error of -0.015 LSB at tt,
 +0.036 LSB at slow_cold and -0.097 LSB at fast_hot. The last whole CI run
-took 3345 s on 8 cores, against the 30 minutes that CI aims at. Every open
+took 3404 s on 8 cores, against the 30 minutes that CI aims at. Every open
 row is in `signoff/pending` with its reason.
 
 The block runs `make units`, `make crossings` and `make unit-mc` pass at
