@@ -14,7 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure.thresholds import SweepError, upward_threshold  # noqa: E402
+from measure.thresholds import NoCrossing, SweepError, upward_threshold  # noqa: E402
 
 CODES       = 32
 TARGET_NA   = 3.5
@@ -219,6 +219,9 @@ class Outside(Exception):
         super().__init__(shift)
         self.shift = shift
 
+    def moved(self, centre):
+        return centre + self.shift * (2 * WINDOW - EARLY)
+
 
 def hold_code(code, vdd):
     # The pins rise with vdb, so no buffer input sits above its supply
@@ -231,10 +234,8 @@ def read_ramp(session, folder, name, stop, vdd, centre):
                         f"meas tran array find {ARRAY} at={stop:.9g}")
     try:
         value = upward_threshold(folder / name, vdd)
-    except SweepError as error:
-        if "never crosses" in str(error):
-            raise Outside(+1) from None
-        raise
+    except NoCrossing:
+        raise Outside(+1) from None
     if value * 1e-9 < centre - WINDOW + EARLY:
         raise Outside(-1)
     return value, printed(lines, "array") * 1e9
@@ -262,7 +263,7 @@ def search(session, folder, name_of, vdd):
     try:
         return code, read_ramp(session, folder, name_of(code), stop, vdd, centre)
     except Outside as outside:
-        centre += outside.shift * (2 * WINDOW - EARLY)
+        centre = outside.moved(centre)
         return code, ramp_at(session, folder, name_of(code), code, vdd, centre)
 
 
@@ -280,7 +281,7 @@ def ramp_at(session, folder, name, code, vdd, centre):
         try:
             return read_ramp(session, folder, name, stop, vdd, centre)
         except Outside as outside:
-            centre += outside.shift * (2 * WINDOW - EARLY)
+            centre = outside.moved(centre)
     raise RuntimeError(f"code {code}: no flip inside the slow window after {RETRIES + 1} ramps")
 
 

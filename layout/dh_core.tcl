@@ -2,19 +2,11 @@
 # dh_core.tcl   Magic layout of the dual-Heaviside core
 # ---------------------------------------------------------------------------
 
-# Run from the project root with the kit's magicrc. Coordinates are in um and
-# are snapped to the 5 nm grid.
+# Run from the project root with the kit's magicrc.
 
+source layout/drawing.tcl
 set output build/layout
 
-proc snap {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
-    paint $layer
-}
 
 # ---------------------------------------------------------------------------
 # Rules
@@ -72,17 +64,6 @@ proc bars {x1 x2 y count} {
     }
 }
 
-proc poly_contact {x y} {
-    global cut
-    set half [expr {$cut / 2.0}]
-    rect pc [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc via {x y} {
-    rect m1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect m2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect v1 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
-}
 
 # One PMOS row: fingers of length 10 along x, gates joined by a poly spine
 # below or above. Returns the contact column centres.
@@ -126,11 +107,6 @@ proc column {x y1 y2} {
     rect m1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
 }
 
-proc port_label {name layer x y index} {
-    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
-    label $name c $layer
-    port make $index
-}
 
 load dh_core -force
 

@@ -24,6 +24,10 @@ class SweepError(ValueError):
     pass
 
 
+class NoCrossing(SweepError):
+    pass
+
+
 class Sweep(NamedTuple):
     path: str
     current: np.ndarray
@@ -108,7 +112,7 @@ def _edge(sweep, vdd, upward):
     high = sweep.out > level
     changes = np.flatnonzero(high[1:] != high[:-1])
     if changes.size == 0:
-        raise SweepError(f"{sweep.path}: out never crosses {level:g} V, "
+        raise NoCrossing(f"{sweep.path}: out never crosses {level:g} V, "
                          f"sweep truncated or out of range")
     if changes.size > 1:
         raise SweepError(f"{sweep.path}: out crosses {level:g} V "

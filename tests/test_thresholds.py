@@ -13,7 +13,7 @@ import numpy as np
 import pytest
 
 from measure import thresholds
-from measure.thresholds import SweepError, hysteresis, read_sweep, upward_threshold
+from measure.thresholds import NoCrossing, SweepError, hysteresis, read_sweep, upward_threshold
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -138,7 +138,7 @@ def test_binary_file(tmp_path):
 # ---------------------------------------------------------------------------
 
 def test_cut_before_edge():
-    with pytest.raises(SweepError, match=r"out never crosses 0\.6 V, sweep truncated"):
+    with pytest.raises(NoCrossing, match=r"out never crosses 0\.6 V, sweep truncated"):
         upward_threshold(case("cut_before_edge.dat"), 1.2)
 
 
@@ -164,8 +164,9 @@ def test_wrong_edge_single():
 
 
 def test_double_edge():
-    with pytest.raises(SweepError, match=r"out crosses 0\.6 V 2 times"):
+    with pytest.raises(SweepError, match=r"out crosses 0\.6 V 2 times") as raised:
         upward_threshold(case("double_edge.dat"), 1.2)
+    assert not isinstance(raised.value, NoCrossing)
 
 
 def test_down_sweep_alone():
