@@ -33,10 +33,12 @@ NEAR = 0.95
 # Runs
 # ---------------------------------------------------------------------------
 
-def deck_text(name, header, netlist, params):
-    """A deck of model/, with the kit header, the cells and its own values."""
+def deck_text(name, header, netlist, params, words=None):
+    """A deck of model/, with the kit header, the cells, its own values and words."""
     title, body = (HERE / f"{name}.sp").read_text().split("\n", 1)
     values = " ".join(f"{key}={value:.9g}" for key, value in params.items())
+    for key, word in (words or {}).items():
+        body = body.replace(f"{{{key}}}", word)
     return (f"{title}\n"
             f".include {header}\n"
             f".include {netlist}\n"
@@ -44,10 +46,10 @@ def deck_text(name, header, netlist, params):
             + body)
 
 
-def simulate(folder, name, header, netlist, params=None, timeout=None):
+def simulate(folder, name, header, netlist, params=None, timeout=None, words=None):
     """Run one deck in batch mode; return its log lines."""
     folder = Path(folder)
-    (folder / f"{name}.sp").write_text(deck_text(name, header, netlist, params or {}))
+    (folder / f"{name}.sp").write_text(deck_text(name, header, netlist, params or {}, words))
     log = folder / f"{name}.log"
     with open(log, "w") as out:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out,
@@ -107,8 +109,37 @@ class Fold:
         return self.sink / self.array.ithresh(1 << (BITS - 1))
 
 
+def subcircuit(netlist, cell):
+    """Device lines of one cell, searched through the includes of a netlist."""
+    lines = Path(netlist).read_text(errors="replace").splitlines()
+    for number, line in enumerate(lines):
+        words = line.lower().split()
+        if words[:2] == [".subckt", cell]:
+            body = []
+            for entry in lines[number + 1:]:
+                if entry.lower().startswith(".ends"):
+                    return body
+                body.append(entry.lower().split())
+        if words[:1] == [".include"]:
+            found = subcircuit(Path(netlist).parent / line.split(None, 1)[1].strip().strip("'\""), cell)
+            if found is not None:
+                return found
+    return None
+
+
+# Extraction gives M3's top device a number of its own (X87 against XM3_1),
+# so it is found by its pins.
+def m3_probe(netlist):
+    for words in subcircuit(netlist, "dh_core") or []:
+        if len(words) >= 6 and words[0].startswith("x") and words[1:3] == ["outp", "n0"] \
+                and words[5] == "sg13_lv_nmos":
+            return f"@n.xcore.{words[0]}.nsg13_lv_nmos[ids]"
+    raise ModelError(f"{netlist}: dh_core holds no NMOS from outp with its gate on n0")
+
+
 def fold(folder, header, netlist, timeout=None):
-    lines = simulate(folder, "fold", header, netlist, timeout=timeout)
+    lines = simulate(folder, "fold", header, netlist, timeout=timeout,
+                     words={"m3": m3_probe(netlist)})
     values = {name: measured(lines, name) for name in
               ("sink_16", "sink_15", "feedback_16", "width_16", "base_16", "base_15",
                *[f"bit{bit}_{code}" for bit in range(BITS) for code in (15, 16)])}
@@ -135,7 +166,7 @@ def fold(folder, header, netlist, timeout=None):
     if inside.sum() < 20:
         raise ModelError(f"the fold sweep holds {inside.sum()} points")
     sweep = columns[inside]
-    node, sink, core, _, outp = sweep[np.argsort(sweep[:, 0])].T
+    node, sink, core, _, m3 = sweep[np.argsort(sweep[:, 0])].T
     need = sink + core
     peak = int(np.argmax(need))
     if peak in (0, need.size - 1):
@@ -155,8 +186,8 @@ def fold(folder, header, netlist, timeout=None):
                 leakage=float(-core[peak]),
                 iwidth=values["width_16"],
                 feedback=-values["feedback_16"] / values["width_16"],
-                m3_fold=float(-outp[peak]),
-                m3_near=float(np.interp(near, node, -outp)),
+                m3_fold=float(m3[peak]),
+                m3_near=float(np.interp(near, node, m3)),
                 leakage_near=float(np.interp(near, node, -core)),
                 near=near)
 

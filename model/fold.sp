@@ -44,25 +44,28 @@ vw0     w0    0     0
 * ---------------------------------------------------------------------------
 
 * Each block reaches n0 or nfb through its own 0 V source, so the sink, the
-* feedback and Iwidth are read apart. outp is held at vdd, where M4 carries
-* nothing, so the source on it reads the current of M3 alone. n0 starts in
-* the high state and is swept down through the fold at code 16. The sweep
-* moves n0 by 0.05 V/ms, so a 10 fF load on n0 adds 0.5 pA to any current.
+* feedback and Iwidth are read apart. n0 starts in the high state and is
+* swept down through the fold at code 16. The sweep moves n0 by 0.05 V/ms,
+* so a 10 fF load on n0 adds 0.5 pA to any current.
 vnode   n0    0     pwl(0 0 1m {top} {start} {top} {start + sweep} {bottom} {start + sweep + back} {top})
 vsink   n0    n0s   0
 vcore   n0    n0c   0
 vwidth  nfb   nfbw  0
-voutp   outp  vdd   0
 
+* outp is tied to vdd, where M4 carries nothing, and M3 is read at its top
+* device ({m3}, named by blocks.py from the netlist). A 0 V source on outp
+* stalled the supply ramp at slow_cold, because its branch current of a few
+* picoamps had to converge to abstol at every Newton step, and the steps
+* fell under a picosecond.
 xbias   vdd 0 iref vr ith_i iw_i core_i out_i   bias_dist
 xith    0 ith_i vr t0 t1 t2 t3 t4 n0s            ith_dac
 xiw     0 iw_i vr w0 w1 w2 nfbw                  iw_dac
-xcore   vdd 0 core_i n0c nfb outp                dh_core
+xcore   vdd 0 core_i n0c nfb vdd                 dh_core
 
 .option itl4=100
 
 .control
-save v(n0) i(vsink) i(vcore) i(vwidth) i(voutp) @n.xith.xmb_1.nsg13_lv_nmos[ids] @n.xith.xmu0_1.nsg13_lv_nmos[ids] @n.xith.xmu1_1.nsg13_lv_nmos[ids] @n.xith.xmu2_1.nsg13_lv_nmos[ids] @n.xith.xmu3_1.nsg13_lv_nmos[ids] @n.xith.xmu4_1.nsg13_lv_nmos[ids]
+save v(n0) i(vsink) i(vcore) i(vwidth) {m3} @n.xith.xmb_1.nsg13_lv_nmos[ids] @n.xith.xmu0_1.nsg13_lv_nmos[ids] @n.xith.xmu1_1.nsg13_lv_nmos[ids] @n.xith.xmu2_1.nsg13_lv_nmos[ids] @n.xith.xmu3_1.nsg13_lv_nmos[ids] @n.xith.xmu4_1.nsg13_lv_nmos[ids]
 tran 20u $&stop 0 200u
 
 * High state at code 16, just before the sweep
@@ -92,7 +95,7 @@ let sweep_start = start + 50e-6
 let sweep_stop = down - 50e-6
 print sweep_start
 print sweep_stop
-wrdata fold.dat v(n0) i(vsink) i(vcore) i(vwidth) i(voutp)
+wrdata fold.dat v(n0) i(vsink) i(vcore) i(vwidth) {m3}
 .endc
 
 .end

@@ -151,6 +151,31 @@ def test_noise_bad_input_fails():
 
 
 # ---------------------------------------------------------------------------
+# M3 probe of the fold deck
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("netlist, device", [
+    ("build/netlist/dh_core.spice",   "xm3_1"),
+    ("build/extracted/dh_core.spice", "x87"),
+], ids=["schematic", "extracted"])
+def test_m3_probe_by_pins(netlist, device):
+    assert blocks.m3_probe(ROOT / netlist) == f"@n.xcore.{device}.nsg13_lv_nmos[ids]"
+
+
+def test_m3_probe_through_include(tmp_path):
+    top = tmp_path / "cells.spice"
+    top.write_text(f'* cells\n.include "{ROOT / "build/extracted/dh_core.spice"}"\n')
+    assert blocks.m3_probe(top) == "@n.xcore.x87.nsg13_lv_nmos[ids]"
+
+
+def test_m3_probe_missing_fails(tmp_path):
+    top = tmp_path / "cells.spice"
+    top.write_text(".subckt dh_core vdd vss core_i n0 nfb outp\n.ends dh_core\n")
+    with pytest.raises(ModelError, match="no NMOS from outp"):
+        blocks.m3_probe(top)
+
+
+# ---------------------------------------------------------------------------
 # Planted fault: 2:1 copy in in_mirror
 # ---------------------------------------------------------------------------
 
