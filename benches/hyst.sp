@@ -6,16 +6,23 @@ hyst: sense channel thresholds at mid code, slow input ramps up and down
 
 .include ../ip/senseamp.spice
 
-* Both runs start from an operating point at zero input, where the cell has
-* the low state only. The down run rises to 5 nA in 1 ms and rests 1 ms
-* there before its record starts. Near the thresholds the input moves at
-* 0.25 nA/ms, slow enough that csens and the output stage add under 0.5% to
-* either one, and at 1 nA/ms between zero and 1 nA on the way up and
-* between 5 and 2.6 nA on the way down. The slow part starts at 1 nA, under
-* half the lowest Ith,high, so that a threshold moved by a wrong mirror
-* ratio is still read at the slow rate and not 0.5 nA late.
-.csparam tup   = {1m + 4n / 0.25n * 1m}
-.csparam tdown = {2m + 2.4m + 2.5n / 0.25n * 1m}
+* One run from 0 V supplies, which ramp up in 1 ms, with the input at zero
+* until 6 ms. An operating point of the powered channel fails at slow_cold
+* with a wrong in_mirror ratio, and the cell can come up high and fall only
+* after 3 ms (doc/failures.rst, items 20 and 22). The input then rises to
+* 5 nA and falls to 0.1 nA. Near the thresholds it moves at 0.25 nA/ms, slow
+* enough that csens and the output stage add under 0.5% to either one, and
+* at 1 nA/ms between zero and 1 nA on the way up and between 5 and 2.6 nA on
+* the way down. The slow part starts at 1 nA, under half the lowest
+* Ith,high, so that a threshold moved by a wrong mirror ratio is still read
+* at the slow rate and not 0.5 nA late.
+.param settle = 6m
+.param top    = {settle + 1m + 4n / 0.25n * 1m}
+.param knee   = {top + 2.4m}
+.param bottom = {knee + 2.5n / 0.25n * 1m}
+.csparam settle = {settle}
+.csparam top    = {top}
+.csparam bottom = {bottom}
 
 * ---------------------------------------------------------------------------
 * Supplies
@@ -23,9 +30,9 @@ hyst: sense channel thresholds at mid code, slow input ramps up and down
 
 * The tie cells and the load buffer sit on their own supply, so the channel's
 * supply carries the channel alone.
-vsup    vdd   0  {vdd}
-vbench  vdb   0  {vdd}
-iref    vdd   iref  5n
+vsup    vdd   0     pwl(0 0 1m {vdd})
+vbench  vdb   0     pwl(0 0 1m {vdd})
+iref    vdd   iref  pwl(0 0 1m 5n)
 * The reference arrives through a pin and wire of about 1 pF.
 cref    iref  0     1p
 bhalf   half  0  v={vdd/2}
@@ -35,7 +42,7 @@ bhalf   half  0  v={vdd/2}
 * ---------------------------------------------------------------------------
 
 vmeas   iin   isn   0
-isens   isn   0     pwl(0 0 1m 1n {1m + 4n / 0.25n * 1m} 5n)
+isens   isn   0     pwl(0 0 {settle} 0 {settle + 1m} 1n {top} 5n {knee} 2.6n {bottom} 0.1n)
 rsens   iin   0     10G
 csens   iin   0     10p
 
@@ -55,28 +62,26 @@ xw0  w0  vdb 0  sg13g2_tielo
 xdut   vdd 0 iin iref t0 t1 t2 t3 t4 w0 w1 w2 out  senseamp
 xload  outb out vdb 0  sg13g2_buf_1
 
-* At slow_cold the first Newton pass drives iref to NaN, because 5 nA meets
-* almost no conductance there. The pass is skipped (noopiter), and gmin
-* stepping starts from a guess of iref in steps of 3 rather than 10.
-.nodeset v(iref)=0.5
-.option method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-18 noopiter gminfactor=3 itl4=100 trtol=2
+* The falling flip stops with a timestep too small at slow_cold at trtol 2.
+.option method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-18 itl4=100 trtol=1
 
+* M3 and M6 are read at the devices on outp and on f7, X87 and X96 in the
+* extracted dh_core (tests/test_netlists.py holds them to those nets).
 .control
-save i(vmeas) v(out) v(half) @n.xdut.xcore.xm3_1.nsg13_lv_nmos[ids]
-+    @n.xdut.xcore.xm6_1.nsg13_lv_nmos[ids] @n.xdut.xith.xmsh.nsg13_lv_nmos[ids]
+save i(vmeas) v(out) v(half) @n.xdut.xcore.x87.nsg13_lv_nmos[ids]
++    @n.xdut.xcore.x96.nsg13_lv_nmos[ids] @n.xdut.xith.xmsh.nsg13_lv_nmos[ids]
+
+tran 10u $&bottom $&settle 50u
 
 * Up ramp
-let tstop = tup
-tran 10u $&tstop 0 50u
-wrdata hyst_up.dat i(vmeas) v(out)
 meas tran t_high when v(out)=v(half) rise=1
 meas tran ith_up find i(vmeas) at=t_high
 let fold = 0.95 * ith_up
 meas tran t_fold when i(vmeas)=$&fold
-meas tran m3_fold find @n.xdut.xcore.xm3_1.nsg13_lv_nmos[ids] at=t_fold
-meas tran m6_fold find @n.xdut.xcore.xm6_1.nsg13_lv_nmos[ids] at=t_fold
+meas tran m3_fold find @n.xdut.xcore.x87.nsg13_lv_nmos[ids] at=t_fold
+meas tran m6_fold find @n.xdut.xcore.x96.nsg13_lv_nmos[ids] at=t_fold
 meas tran sink_fold find @n.xdut.xith.xmsh.nsg13_lv_nmos[ids] at=t_fold
-meas tran sink_high find @n.xdut.xith.xmsh.nsg13_lv_nmos[ids] at=$&tstop
+meas tran sink_high find @n.xdut.xith.xmsh.nsg13_lv_nmos[ids] at=$&top
 let m3_fold_pa = m3_fold * 1e12
 let m6_fold_pa = m6_fold * 1e12
 let sink_fold_na = sink_fold * 1e9
@@ -86,16 +91,29 @@ echo "m6_fold_pa = $&m6_fold_pa"
 echo "sink_fold_na = $&sink_fold_na"
 echo "sink_high_na = $&sink_high_na"
 
-* Down ramp. The circuit is reset first, because an operating point that
-* starts from the end of the run before fails at tt, and so does one at
-* 5 nA. The record starts at 2 ms. The falling flip stops with a timestep
-* too small at slow_cold at trtol 2.
-reset
-let tstop = tdown
-alter @isens[pwl] = [ 0 0 1e-3 5e-9 2e-3 5e-9 4.4e-3 2.6e-9 $&tstop 0.1e-9 ]
-option trtol=1
-tran 10u $&tstop 2m 50u
-wrdata hyst_down.dat i(vmeas) v(out)
+* Record split at the top of the input, into one file for each direction
+let turn = 0
+while time[turn] lt top
+  let turn = turn + 1
+end
+let last = length(time) - 1
+set turn = $&turn
+set last = $&last
+set run = $curplot
+
+setplot new
+let up_time = {$run}.time[0,$turn]
+let up_current = {$run}.i(vmeas)[0,$turn]
+let up_out = {$run}.v(out)[0,$turn]
+setscale up_time
+wrdata hyst_up.dat up_current up_out
+
+setplot new
+let down_time = {$run}.time[$turn,$last]
+let down_current = {$run}.i(vmeas)[$turn,$last]
+let down_out = {$run}.v(out)[$turn,$last]
+setscale down_time
+wrdata hyst_down.dat down_current down_out
 .endc
 
 .end

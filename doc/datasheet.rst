@@ -262,7 +262,7 @@ unless the row says otherwise. Every unmet row is listed in
      - 28, correct
      - function
 
-The trim, drift and dnl benches are cut at one minute in CI for their CPU
+The trim, drift and dnl benches are cut at 6 seconds in CI for their CPU
 time, so Ith,high after trim and the MSB step are not measured there. Single
 trim runs outside CI (schematic, no mismatch, after trim) land on the best code at every corner, as the table below gives.
 

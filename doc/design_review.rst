@@ -81,7 +81,7 @@ before trim, unless the entry says otherwise.
        549 s at fast_hot, one dnl run about 11 minutes and one function run
        10 to 17 minutes on a loaded machine, with about 1900 devices at 10 to
        15 ms a Newton iteration. The locked rows ask for about 110 runs, so
-       trim, drift and dnl are cut at one minute in CI. The CI wall time is
+       trim, drift and dnl are cut at 6 seconds in CI. The CI wall time is
        in the README. Open.
    * - R8
      - The trim budget left out the input-settling term.
@@ -112,10 +112,10 @@ before trim, unless the entry says otherwise.
        CI gave widths of 1.49 nA at tt, 1.05 nA at slow_cold and 1.38 nA at
        fast_hot, each outside 1.5 to 2.5 nA. The in_mirror_copy fault was
        missed in one whole CI run, because the hyst ramp crossed the halved
-       threshold in its fast part. With the slow part from 1 nA it gives
-       1.36 nA at tt and 1.22 nA at fast_hot, but its operating point
-       fails at slow_cold, so sign-off does not count it as caught
-       (doc/failures.rst, item 22, and signoff/pending).
+       threshold in its fast part, and then not counted, because its
+       operating point failed at slow_cold. The hyst bench now starts from
+       a supply ramp, and lone fault runs give 1.395 nA at tt, 1.316 nA at
+       slow_cold and 1.216 nA at fast_hot (doc/failures.rst, item 22).
    * - B1
      - fast_hot, n0 high. Gate current at the unit drains raises Ith,low and
        collapses the width.
@@ -140,7 +140,7 @@ before trim, unless the entry says otherwise.
        30-sample Monte Carlo of one stack with both draws.
      - Run (make unit-mc): sigma 1.97% for one unit and 0.65% for a 16-unit
        instance, 3 sigma of the MSB step 0.40 LSB estimated. The dnl bench
-       over 30 samples gives no figure in CI, where dnl is cut at one minute (B4). Single dnl runs without mismatch give -0.015 LSB at tt, +0.036 LSB at slow_cold and -0.097 LSB at fast_hot, and three samples at tt span -0.13 to +0.22 LSB at mean +-3 sigma.
+       over 30 samples gives no figure in CI, where dnl is cut at 6 seconds (B4). Single dnl runs without mismatch give -0.015 LSB at tt, +0.036 LSB at slow_cold and -0.097 LSB at fast_hot, and three samples at tt span -0.13 to +0.22 LSB at mean +-3 sigma.
    * - B4
      - A trim run at fast_hot over its CPU budget.
      - serious

@@ -357,8 +357,22 @@ and 1528 points with abstol and chgtol relaxed 10 and 100 times, and 0 to
 1 ms with n0 held at 0.05 V through the ramp ran over 5 minutes and was
 stopped. The whole channel passes the same ramp at slow_cold inside its
 trim run, so the stall belongs to the forced n0 or to the blocks without
-in_mirror and out_stage, which has not been narrowed down. The model row
-at slow_cold stays open.
+in_mirror and out_stage.
+
+The cause was the 0 V source that held outp at vdd to read M3. Its branch
+current of a few picoamps had to converge to abstol at every Newton step,
+and the steps fell under a picosecond. Without it, 0 to 1 ms at slow_cold
+ran in 74 s, and removing the other three ammeters changed nothing. The
+deck now ties outp to vdd and reads M3 at its top device, which the model
+finds in the netlist by its pins (drain on outp, gate on n0), because the
+extraction numbers it apart from the schematic. Inside the model bench the
+deck takes 232 s at slow_cold, 66 s at tt and 27 s at fast_hot, and tt and
+fast_hot give the figures they gave before to the fourth digit. The whole
+bench still needs about 12.5 minutes at slow_cold, 8 of them in the
+channel's own power-up and slow ramp, so its time limit is now 30 minutes.
+A run of its parts at slow_cold gave the model 3.355 nA against the
+transistors' 3.402 nA, an error of 1.38% (scratch run outside CI,
+schematic, before trim).
 
 22. A halved threshold read in the fast part of the hyst ramp
 -------------------------------------------------------------
@@ -376,4 +390,35 @@ the same widths, and still did not count the fault as caught, because the
 faulted channel's operating point at slow_cold fails, with the transient
 fallback stopping on node iref, and a row that errs at one corner is no
 catch. A nodeset of iref at 0.45, 0.5 and 0.55 V and a gminfactor of 2 each
-left that operating point failing. This is open.
+left that operating point failing.
+
+The hyst bench now makes no operating point of the powered channel. It is
+one transient from 0 V supplies, which ramp up in 1 ms, with the input held
+at zero until 6 ms, then up to 5 nA and down to 0.1 nA. The record is split
+at the top of the input into the up and the down file. In lone runs of the
+bench (signoff sim, schematic, before trim) the faulted channel reads
+widths of 1.395 nA at tt, 1.316 nA at slow_cold (Ith,high 1.912 nA, Ith,low
+0.596 nA) and 1.216 nA at fast_hot, each under the 1.5 nA limit, and the
+sound channel 2.221 nA at slow_cold and 1.950 nA at fast_hot, as before to
+the fourth digit.
+
+23. Operating points that leave the Ithresh sink unsettled at tt
+----------------------------------------------------------------
+
+With the hyst bench started from a supply ramp (item 22), Ith,high at tt
+reads 3.455 nA and Ith,low 1.145 nA, against 3.370 nA and 1.136 nA from an
+operating point at zero input. The sink read at the top of the up ramp is
+3.340 nA against 3.254 nA, so the whole step is the array's current. At
+slow_cold and fast_hot the two starts agree to the fourth digit (lone runs,
+signoff sim, schematic, before trim). The model's block deck met the same
+3% shortfall at tt 12 ms after an operating point (model/fold.sp), so the
+operating point there is not the state that a powered channel settles to
+within the run. The hold, delay, ramp and agree benches still start from
+an operating point and may carry the same offset at tt, and have not been
+rerun from a supply ramp. The dnl, function, legal, trim, drift and model
+benches start from 0 V supplies already. The supply
+ramp costs CPU at slow_cold, where it crawls through some 7000 time points.
+The bench took 481 s there on a loaded machine, against about 200 s for the
+two runs from operating points in the last CI run, and 114 s at fast_hot
+and 176 s at tt. Its time limit is now 20 minutes.
+

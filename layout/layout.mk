@@ -13,7 +13,7 @@ layout: $(LAYOUTS:%=$(LAYOUT_DIR)/%.gds)
 
 # Magic reads no file from HOME when its rcfile is given, and stdin is
 # closed so that a failed command ends the batch run instead of waiting.
-$(LAYOUT_DIR)/%.gds: layout/%.tcl
+$(LAYOUT_DIR)/%.gds: layout/%.tcl layout/drawing.tcl
 	@mkdir -p $(LAYOUT_DIR)
 	@rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(LAYOUT_RC) $< < /dev/null > $(LAYOUT_DIR)/$*.log 2>&1 \
@@ -31,3 +31,19 @@ netlists: $(NETLIST_DIR)/ith_dac_drawn.spice
 $(NETLIST_DIR)/ith_dac_drawn.spice: layout/ith_dac_drawn.py xschem/leaves.py
 	@mkdir -p $(NETLIST_DIR)
 	$(PYTHON) layout/ith_dac_drawn.py $@
+
+# ---------------------------------------------------------------------------
+# Extracted dh_core
+# ---------------------------------------------------------------------------
+
+# Magic's extraction of the drawn core, capacitance only, in the schematic's
+# port order. The benches of signoff/senseamp.toml simulate it in place of
+# the schematic, and fault copies rebuild it with their netlists.
+EXTRACTED_DIR  := build/extracted
+
+netlists: $(EXTRACTED_DIR)/dh_core.spice
+
+$(EXTRACTED_DIR)/dh_core.spice: $(LAYOUT_DIR)/dh_core.gds $(NETLIST_DIR)/dh_core.spice signoff/core.toml
+	$(SIGNOFF) extract signoff/core.toml dh_core --out build/signoff/extract --to $(EXTRACTED_DIR) \
+	    > $(LAYOUT_DIR)/dh_core_extract.log 2>&1 || { cat $(LAYOUT_DIR)/dh_core_extract.log; exit 1; }
+	@test -s $@ || { echo "no extracted netlist $@" >&2; exit 1; }

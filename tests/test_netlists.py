@@ -162,3 +162,29 @@ def test_committed_file_is_current(regenerated, name, suffix):
     assert committed.is_file(), f"{committed} is missing; run make schematics"
     assert committed.read_text() == (regenerated / f"{name}{suffix}").read_text(), \
         f"{committed} is stale; run make schematics"
+
+
+# ---------------------------------------------------------------------------
+# Probed devices of the extracted dh_core
+# ---------------------------------------------------------------------------
+
+# The hyst bench reads I(M3) and I(M6) at these extracted devices, so each
+# must sit on the nets of the schematic device it stands for.
+PROBES = {"x87": "xm3_1", "x96": "xm6_1"}
+
+
+def device_nets(path):
+    nets = {}
+    for line in path.read_text().splitlines():
+        words = line.lower().split()
+        if words and words[0].startswith("x") and len(words) > 4:
+            nets[words[0]] = words[1:4]
+    return nets
+
+
+@pytest.mark.parametrize("extracted, schematic", PROBES.items())
+def test_probed_devices_match(extracted, schematic):
+    layout_nets = device_nets(ROOT / "build" / "extracted" / "dh_core.spice")
+    schematic_nets = device_nets(NETLISTS / "dh_core.spice")
+    assert extracted in layout_nets, f"{extracted} is not in the extracted dh_core"
+    assert layout_nets[extracted] == schematic_nets[schematic]

@@ -50,7 +50,7 @@ iref. The table below gives the figures of the last whole CI run
 (`.ci/run`, `signoff run signoff/senseamp.toml`) on the schematic netlists
 with estimated wire loads, without mismatch, before trim unless the row says
 otherwise. The trim rows come from single runs outside CI (`signoff sim` with
-a longer time limit), because CI cuts the trim bench at one minute.
+a longer time limit), because CI cuts the trim bench at 6 seconds.
 
 | Figure | tt | slow_cold | fast_hot | Limit | Bench |
 |---|---|---|---|---|---|
@@ -96,7 +96,7 @@ on ith_dac alone, outside CI), but its LVS did not finish in over 20 minutes
 of netgen, so it is not signed off. Over mismatch at tt, 28 of the 30
 samples of the hyst bench gave a figure in the last CI run, and their
 untrimmed Ith,high spreads by 3.27% (sigma over mean). The trim, drift
-and dnl benches are cut at one minute in CI, because one trim run takes 9 to
+and dnl benches are cut at 6 seconds in CI, because one trim run takes 9 to
 32 minutes of CPU with the stacked units, so the trimmed rows and the MSB
 step are not measured there. One dnl run at each corner (`signoff sim`,
 schematic, no mismatch) gives an MSB step error of -0.015 LSB at tt,
