@@ -8,9 +8,9 @@ agree: thresholds from slow ramps against DC sweeps, mid code
 
 * The thresholds of every other bench come from quasi-static ramps at
 * 0.25 nA/ms. Here the same ramps run first, and DC sweeps then cross each
-* threshold in 10 pA steps over +-0.2 nA around the ramp's value. A DC point
-* of this channel takes about 60 Newton iterations, so the sweeps move in
-* five coarse steps up to the fine window.
+* threshold in 5 pA steps. Each DC point starts from the one before and
+* converges in a few Newton iterations, except the point just past a fold
+* of the cell, which has no solution near the one before.
 .param rate    = 0.25n
 .param ilow    = 0
 .param ihigh   = 5.5n
@@ -32,17 +32,9 @@ bhalf   half  0  v={vdd/2}
 * Sensor
 * ---------------------------------------------------------------------------
 
-* Ramps: isens alone. Sweeps: bsens, from start to the window edge a in the
-* first tenth of vx, then from a to b.
+* The ramps drive isens by its pwl, and the sweeps by its DC value.
 vmeas   iin   isn   0
 isens   isn   0     dc 0 pwl(0 {ilow} {tramp} {ihigh})
-vx      x     0     dc 0
-vstart  start 0     dc 0
-va      a     0     dc 0
-vb      b     0     dc 0
-vsweep  sweep 0     dc 0
-bsens   isn   0     i = 1n * v(sweep) * (v(start) + (v(a) - v(start)) * min(v(x) / 0.1, 1)
-+                                        + (v(b) - v(a)) * max(v(x) - 0.1, 0) / 0.9)
 rsens   iin   0     10G
 csens   iin   0     10p
 
@@ -68,8 +60,37 @@ xload  outb out vdb 0  sg13g2_buf_1
 .nodeset v(iref)=0.5
 .option method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-18 noopiter gminfactor=3 itl4=100 itl2=500 trtol=2
 
+* ---------------------------------------------------------------------------
+* High state for the DC sweeps
+* ---------------------------------------------------------------------------
+
+* Source stepping and gmin stepping both fail at the point just past the
+* up fold. The sweeps hold these nodes at the high state that the up ramp
+* ends in, so that Newton from the nodesets lands in the state that is
+* left. The ramps run without them (dcsweep = 0).
+.param dcsweep = 0
+.param hs_n0   = 0
+.param hs_nfb  = 0
+.param hs_outp = 0
+.param hs_out  = 0
+.param hs_f7   = 0
+.param hs_x3   = 0
+.param hs_ns   = 0
+.param hs_nb   = 0
+.if (dcsweep == 1)
+.nodeset v(xdut.n0)={hs_n0}
+.nodeset v(xdut.nfb)={hs_nfb}
+.nodeset v(xdut.outp)={hs_outp}
+.nodeset v(out)={hs_out}
+.nodeset v(xdut.xcore.f7)={hs_f7}
+.nodeset v(xdut.xcore.x3)={hs_x3}
+.nodeset v(xdut.xout.ns)={hs_ns}
+.nodeset v(xdut.xout.nb)={hs_nb}
+.endif
+
 .control
-save i(vmeas) v(out) v(half)
+save i(vmeas) v(out) v(half) v(xdut.n0) v(xdut.nfb) v(xdut.outp)
++    v(xdut.xcore.f7) v(xdut.xcore.x3) v(xdut.xout.ns) v(xdut.xout.nb)
 let tstop = tramp
 
 * Ramp up, then ramp down. Each run starts from a reset circuit, because an
@@ -78,6 +99,26 @@ tran 10u $&tstop 0 50u
 meas tran t_up when v(out)=v(half) rise=1
 meas tran ramp_up find i(vmeas) at=t_up
 set ramp_upv = $&ramp_up
+
+* High state at the end of the up ramp
+let last = length(v(out)) - 1
+let level = v(xdut.n0)[last]
+alterparam hs_n0 = $&level
+let level = v(xdut.nfb)[last]
+alterparam hs_nfb = $&level
+let level = v(xdut.outp)[last]
+alterparam hs_outp = $&level
+let level = v(out)[last]
+alterparam hs_out = $&level
+let level = v(xdut.xcore.f7)[last]
+alterparam hs_f7 = $&level
+let level = v(xdut.xcore.x3)[last]
+alterparam hs_x3 = $&level
+let level = v(xdut.xout.ns)[last]
+alterparam hs_ns = $&level
+let level = v(xdut.xout.nb)[last]
+alterparam hs_nb = $&level
+
 reset
 let tstop = tramp
 alter @isens[pwl] = [ 0 5.5e-9 $&tstop 0 ]
@@ -86,29 +127,31 @@ meas tran t_down when v(out)=v(half) fall=1
 meas tran ramp_down find i(vmeas) at=t_down
 set ramp_downv = $&ramp_down
 
-* Sweep up from zero input. A point that misses its Newton iterations goes
-* straight to source stepping, because gmin stepping fails on every one.
+* DC sweeps. A point that misses its Newton iterations falls back to
+* Newton from the nodesets, then to source stepping. optran clears the
+* deck's noopiter and gminsteps for the sweeps and turns the transient
+* fallback off (step 0), because 10 us of transient leaves this cell
+* unsettled in either state. A point that fails stops the bench instead.
+alterparam dcsweep = 1
 reset
-option gminsteps=0
-alter isens dc = 0
-alter vsweep dc = 1
-alter vstart dc = 0
-let edge_a = $ramp_upv * 1e9 - 0.2
-let edge_b = $ramp_upv * 1e9 + 0.2
-alter va dc = $&edge_a
-alter vb dc = $&edge_b
-dc vx 0 1 0.0225
+optran 1 0 1 0 10u 0
+
+* The DC Ith,high lies below the up ramp's value and the DC Ith,low above
+* the down ramp's value, so each sweep ends 50 pA past the ramp's value.
+let dc_top = $ramp_upv + 50e-12
+let dc_bottom = $ramp_downv - 50e-12
+set dc_topv = $&dc_top
+set dc_bottomv = $&dc_bottom
+
+* Sweep up from zero input
+dc isens 0 $dc_topv 5e-12
 meas dc x_up when v(out)=v(half) rise=1
 meas dc dc_up find i(vmeas) at=x_up
 set dc_upv = $&dc_up
 
-* Sweep down from 5.5 nA
-alter vstart dc = 5.5
-let edge_a = $ramp_downv * 1e9 + 0.2
-let edge_b = $ramp_downv * 1e9 - 0.2
-alter va dc = $&edge_a
-alter vb dc = $&edge_b
-dc vx 0 1 0.0225
+* Sweep down from the same top. The cell has the high state only there, so
+* the first point cannot land low.
+dc isens $dc_topv $dc_bottomv -5e-12
 meas dc x_down when v(out)=v(half) fall=1
 meas dc dc_down find i(vmeas) at=x_down
 set dc_downv = $&dc_down

@@ -214,8 +214,9 @@ bench, schematic, no mismatch, untrimmed).
 -----------------
 
 The figures below come from the last whole CI run (``signoff run``) on the
-schematic netlists with estimated wire loads, without mismatch, before trim
-unless the row says otherwise. Every unmet row is listed in
+extracted dh_core and the schematics of the other leaves, with estimated
+wire loads between them, without mismatch, before trim unless the row says
+otherwise. Every unmet row is listed in
 ``signoff/pending`` with its reason.
 
 .. list-table::

@@ -204,9 +204,8 @@ schematic, no mismatch, before trim). The thresholds still move between the
 two slowest rates, so the DC width at slow_cold is lower again. The trim
 search, which holds 3.5 nA for 5.9 ms in each trial, lands 3 and 4 codes
 above the best code that the trim bench takes from 0.25 nA/ms ramps at tt
-and fast_hot, which the same lag would explain. The agree bench, which compares ramps with DC sweeps at tt,
-runs past its 20 minute limit in the DC sweeps. This is open on two counts.
-The hyst bench needs a slower ramp near each edge, or a DC sweep over a
+and fast_hot, which the same lag would explain. This is open on two
+counts. The hyst bench needs a slower ramp near each edge, or a DC sweep over a
 narrow window, at a CPU cost that CI does not have yet. The narrow window at
 slow_cold had a cause in the circuit, which item 18 mends.
 
@@ -263,6 +262,26 @@ operating point of a bistable cell may land in either state, so the sweeps
 were stopped after 14 points. KLU as the solver fails the first operating
 point of the hyst bench at tt, and a larger largest step (200 us in place
 of 50 us) saves no time, because the step is set by the error control.
+
+Nine scratch runs at tt then found the cause. A point that steps on from
+the one before converges in a few Newton iterations (about 9 ms each) at
+every input, up to 5 pA from either fold. The old up window started at the
+ramp's value less 0.2 nA, about 3.17 nA, already past the DC Ith,high, and
+a point just past a fold has no solution near the one before. Newton, gmin
+stepping and source stepping all fail there, and the 10 us transient
+fallback leaves the cell unsettled, so every later point failed the same
+way. The agree bench now sweeps isens itself in 5 pA steps, up from zero
+and down from 50 pA above the up ramp's value, where only the high state
+exists. Past the up fold, Newton starts from nodesets at the high state
+that the up ramp ends in, which are live only in the sweeps, and past the
+down fold source stepping finds the low state. The transient fallback is
+off, so a point that fails stops the bench. At tt the bench takes about
+6 minutes of CPU and gives a DC Ith,high of 3.1425 nA and Ith,low of
+1.2431 nA against 3.3706 nA and 1.1304 nA from its 0.25 nA/ms ramps, a
+disagreement of 9.06% (lone run, extracted dh_core, before trim). The DC
+width is 1.90 nA against 2.24 nA from the ramps. Both halves of the bench
+start from an operating point at zero input, so the offset of item 23
+falls out of the comparison. ramp_agreement stays unmet.
 
 The trim bench now reads Ith,high at each code from a ramp of 0.025 nA/ms
 through a window of 0.5 nA around a guess, moving the window when the flip

@@ -37,8 +37,8 @@ The six analog leaves are xschem schematics in `xschem/`, typed out by
 netlisted by xschem at build time. The top `ip/senseamp.spice` is hand-written
 and holds the estimated wire loads between the leaves. dh_core and ith_dac
 are also drawn in Magic by `layout/dh_core.tcl` and `layout/ith_dac.tcl`.
-The extracted dh_core is simulated in `signoff/core.toml` only, and the
-channel's benches simulate the schematics of every leaf. The sign-off logic
+Every bench of the channel simulates Magic's extraction of dh_core,
+capacitance only, and the schematics of the other leaves. The sign-off logic
 `sar_trim` is in `rtl/`, and the Python model of the channel in `model/`.
 The datasheet is `doc/datasheet.rst`.
 
@@ -47,9 +47,9 @@ The datasheet is `doc/datasheet.rst`.
 Every NMOS current source is a series stack of 0.13 um devices (revision B
 of the plan), and each NMOS block has its own diode fed by a PMOS copy of
 iref. The table below gives the figures of the last whole CI run
-(`.ci/run`, `signoff run signoff/senseamp.toml`) on the schematic netlists
-with estimated wire loads, without mismatch, before trim unless the row says
-otherwise. The trim rows come from single runs outside CI (`signoff sim` with
+(`.ci/run`, `signoff run signoff/senseamp.toml`) on the extracted dh_core
+and the schematics of the other leaves, with estimated wire loads between
+them, without mismatch, before trim unless the row says otherwise. The trim rows come from single runs outside CI (`signoff sim` with
 a longer time limit), because CI cuts the trim bench at 6 seconds.
 
 | Figure | tt | slow_cold | fast_hot | Limit | Bench |
