@@ -103,6 +103,17 @@ def _load(sweep):
 # Edges
 # ---------------------------------------------------------------------------
 
+# Out can wiggle by a fraction of a millivolt about vdd/2 in the middle of a
+# flip, so a crossing counts only once out has left a band of 10% of vdd on
+# either side of it.
+BAND = 0.1
+
+
+def _sides(out, level, band):
+    """+1 above the band, -1 below it, 0 inside."""
+    return np.where(out > level + band, 1, np.where(out < level - band, -1, 0))
+
+
 def _edge(sweep, vdd, upward):
     direction = "up" if upward else "down"
     if sweep.upward != upward:
@@ -110,7 +121,9 @@ def _edge(sweep, vdd, upward):
 
     level = vdd / 2
     high = sweep.out > level
-    changes = np.flatnonzero(high[1:] != high[:-1])
+    side = _sides(sweep.out, level, BAND * vdd)
+    outside = np.flatnonzero(side)
+    changes = outside[np.flatnonzero(side[outside][1:] != side[outside][:-1])]
     if changes.size == 0:
         raise NoCrossing(f"{sweep.path}: out never crosses {level:g} V, "
                          f"sweep truncated or out of range")
@@ -118,7 +131,9 @@ def _edge(sweep, vdd, upward):
         raise SweepError(f"{sweep.path}: out crosses {level:g} V "
                          f"{changes.size} times")
 
-    index = changes[0]
+    # First crossing of vdd/2 after the last sample on the old side
+    start = changes[0]
+    index = start + np.flatnonzero(high[start + 1:] != high[start:-1])[0]
     if high[index + 1] != upward:
         wrong = "falls" if upward else "rises"
         raise SweepError(f"{sweep.path}: out {wrong} during the {direction} sweep")

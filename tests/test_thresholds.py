@@ -163,6 +163,12 @@ def test_wrong_edge_single():
         upward_threshold(case("falling_up.dat"), 1.2)
 
 
+@pytest.mark.parametrize("order", ORDERS)
+def test_wiggle_within_flip_is_one_edge(order):
+    result = hysteresis(*pair("a_up.dat", "wiggle_down.dat", order), 1.2)
+    assert result.ith_low_na == pytest.approx(1.4871, abs=0.05)
+
+
 def test_double_edge():
     with pytest.raises(SweepError, match=r"out crosses 0\.6 V 2 times") as raised:
         upward_threshold(case("double_edge.dat"), 1.2)

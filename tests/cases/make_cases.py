@@ -132,6 +132,12 @@ def build():
     # up edge below the down edge of case a
     files["crossed_up.dat"] = rows(up, ramp(up, 1.2, vdd))
 
+    # out wiggles by a fraction of a millivolt about vdd/2 within the down flip
+    out = ramp(down, low, vdd)
+    middle = int(np.argmin(abs(out - vdd / 2)))
+    out[middle - 1:middle + 3] = vdd / 2 + np.array([2e-4, -1e-4, 1e-4, -3e-4])
+    files["wiggle_down.dat"] = rows(down, out)
+
     return {name: "".join(lines) for name, lines in files.items()}
 
 
