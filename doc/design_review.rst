@@ -41,8 +41,9 @@ before trim, unless the entry says otherwise.
      - Run: make units gives an off unit at 0.38% of an on unit at tt, 0.02% at
        slow_cold and 8.5% at fast_hot. The model bench reads every ith_dac
        stack on and off with n0 high, sums them for all 32 codes and prints
-       dac_monotonic, which is 1 at tt and fast_hot. It has no figure at
-       slow_cold, where its block run stalls (doc/failures.rst, item 21).
+       dac_monotonic, which is 1 at tt and fast_hot in the last CI run and
+       1 at slow_cold in a lone run of the bench, once its block run no
+       longer stalled (doc/failures.rst, item 21).
    * - R3
      - Thin-oxide gate current of an on-switch enters the DAC output.
      - serious
@@ -171,16 +172,20 @@ before trim, unless the entry says otherwise.
      - serious
      - M6 shortened, itl4 100 and trtol 2 in every transient bench, trtol 1
        through the falling flip, a 1 pF pin on the bench reference, and
-       every bench starts from an operating point at zero input, where the
-       cell has one state (doc/failures.rst, items 10 and 11).
+       every bench starts from 0 V supplies or from an operating point at
+       zero input, where the cell has one state (doc/failures.rst, items 10,
+       11 and 22).
      - Run: the ramp bench takes the input through both thresholds at
        0.1 nA/ms at every corner, and both flips pass at tt (Ith,high
        3.25 nA, Ith,low 1.20 nA), slow_cold (3.48, 1.40 nA, with the clamp
        MK6 on core_i) and fast_hot (3.03, 1.26 nA), in lone runs on the
        schematic. These ramp thresholds sit up to 0.12 nA under those of
-       the 0.25 nA/ms hyst ramp, a rate-dependent lag that the agree bench
-       is meant to bound against DC sweeps at tt (doc/failures.rst,
-       item 17).
+       the 0.25 nA/ms hyst ramp, a rate-dependent lag. The agree bench
+       bounds it against DC sweeps at tt, where the 0.25 nA/ms ramps read
+       9.06% off DC, and a run of it at fast_hot gives a DC width of
+       1.57 nA against 1.97 nA from the ramps (lone runs, extracted
+       dh_core, doc/failures.rst, item 17). The hyst bench now starts from
+       a supply ramp (items 22 and 23).
 
 Block runs
 ----------

@@ -446,3 +446,16 @@ The bench took 481 s there on a loaded machine, against about 200 s for the
 two runs from operating points in the last CI run, and 114 s at fast_hot
 and 176 s at tt. Its time limit is now 20 minutes.
 
+
+24. A wiggle of out about vdd/2 read as three flips
+---------------------------------------------------
+
+Two of the 30 mismatch samples of the hyst bench at tt gave no figure,
+because the threshold reader found out crossing vdd/2 three times on the
+way down. In both, out fell through vdd/2, rose 0.05 mV above it and fell
+again within a few hundred picoseconds, with the input unchanged to the
+seventh digit, so the three crossings were one flip. The reader now counts
+a flip only once out has left a band of 10% of vdd on either side of vdd/2,
+and reads the threshold at the first crossing of vdd/2 after out left the
+old side. A synthetic sweep with such a wiggle is among the test cases, and
+the planted bugs of the reader were remade against the new code.
