@@ -32,7 +32,7 @@ def hysteresis(run):
             axes.plot(sweep.current * NA_PER_AMP, sweep.out / vdd, style, color=colour, label=label)
     axes.set_xlabel("input current (nA)")
     axes.set_ylabel("out / vdd")
-    axes.set_title("Hysteresis at mid code, schematic, before trim", fontsize=9)
+    axes.set_title("Hysteresis at mid code, extracted dh_core, before trim", fontsize=9)
     axes.legend(fontsize=6)
     axes.grid(alpha=0.3)
     figure.tight_layout()
@@ -59,15 +59,14 @@ def trim_search(run, vdd=1.2):
     lower.set_xlabel("time (ms)")
     lower.set_xlim(0, 42)
     lower.legend(fontsize=7, loc="upper left")
-    upper.set_title("Trim search at tt, function bench, schematic", fontsize=9)
+    upper.set_title("Trim search at tt, function bench, extracted dh_core", fontsize=9)
     figure.tight_layout()
     figure.savefig(ROOT / "doc/trim_search.png")
 
 
-# The model bench has no figure at slow_cold (doc/failures.rst, item 21)
 def ith_against_code(run):
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
-    for corner in ("tt", "fast_hot"):
+    for corner, _ in CORNERS:
         table = np.loadtxt(run / "spec/model" / corner / "model_curve.dat")
         axes.plot(table[:, 0], table[:, 2], "o-", markersize=3, label=f"{corner}, model")
     axes.axhline(3.5, color="grey", linewidth=0.8)
