@@ -7,15 +7,17 @@ hyst: sense channel thresholds at mid code, slow input ramps up and down
 .include ../ip/senseamp.spice
 
 * One run from 0 V supplies, which ramp up in 1 ms, with the input at zero
-* until 6 ms. An operating point of the powered channel fails at slow_cold
-* with a wrong in_mirror ratio, and the cell can come up high and fall only
-* after 3 ms (doc/failures.rst, items 20 and 22). The input then rises to
-* 5 nA and falls to 0.1 nA. Near the thresholds it moves at 0.25 nA/ms, slow
-* enough that csens and the output stage add under 0.5% to either one, and
-* at 1 nA/ms between zero and 1 nA on the way up and between 5 and 2.6 nA on
-* the way down. The slow part starts at 1 nA, under half the lowest
-* Ith,high, so that a threshold moved by a wrong mirror ratio is still read
-* at the slow rate and not 0.5 nA late.
+* until 6 ms. An operating point of the powered channel can fail at
+* slow_cold and leaves the Ithresh sink unsettled at tt, and the cell can
+* come up high and fall only after 3 ms (doc/failures.rst, items 20, 22 and
+* 23). The input then rises to 5 nA and falls to 0.1 nA. Near the
+* thresholds it moves at 0.25 nA/ms, where csens and the output stage add
+* under 0.5% to either one but n0's climb through the knee of the sink puts
+* both some 7 to 9% off DC at tt (item 17). It moves at 1 nA/ms between
+* zero and 1 nA on the way up and between 5 and 2.6 nA on the way down. The
+* slow part starts at 1 nA, under half the lowest Ith,high, so that a
+* threshold moved by a wrong mirror ratio is still read at the slow rate
+* and not 0.5 nA late.
 .param settle = 6m
 .param top    = {settle + 1m + 4n / 0.25n * 1m}
 .param knee   = {top + 2.4m}

@@ -228,44 +228,53 @@ otherwise. Every unmet row is listed in
      - fast_hot
      - Bench
    * - Ith,high at mid code
-     - 3.37 nA
+     - 3.46 nA
      - 3.59 nA
-     - 3.14 nA
+     - 3.15 nA
      - hyst
    * - Ith,low at mid code
      - 1.14 nA
-     - 1.37 nA
+     - 1.36 nA
      - 1.19 nA
      - hyst
    * - Hysteresis width
-     - 2.23 nA
+     - 2.32 nA
      - 2.22 nA
-     - 1.95 nA
+     - 1.97 nA
      - hyst
    * - Supply power, high and low state at 2.5 nA
      - 46.5 nW, 36.8 nW
      - 42.1 nW, 33.1 nW
-     - 53.8 nW, 42.8 nW
+     - 53.8 nW, 42.7 nW
      - hold
    * - Delay, 0 to 5 nA step
      - 0.55 ms
-     - 0.55 ms
+     - 0.56 ms
      - 0.53 ms
      - delay
    * - Thresholds under a 0.1 nA/ms ramp
      - 3.25 nA, 1.19 nA
      - 3.48 nA, 1.40 nA
-     - 3.02 nA, 1.26 nA
+     - 3.04 nA, 1.26 nA
      - ramp
    * - Code after trim, pattern read
      - 20, correct
      - 18, correct
-     - 28, correct
+     - 27, correct
      - function
+
+The hyst thresholds come from 0.25 nA/ms ramps, which read some 7 to 9% off
+DC at tt. The agree bench of the same CI run gives Ith,high 3.14 nA and
+Ith,low 1.24 nA from DC sweeps at tt, 9.06% from its ramps, so the DC width
+there is 1.90 nA. A lone run of the agree bench at fast_hot gives a DC
+width of 1.57 nA (extracted dh_core, before trim).
 
 The trim, drift and dnl benches are cut at 6 seconds in CI for their CPU
 time, so Ith,high after trim and the MSB step are not measured there. Single
-trim runs outside CI (schematic, no mismatch, after trim) land on the best code at every corner, as the table below gives.
+trim runs outside CI (schematic, no mismatch, after trim) land on the best
+code at every corner, as the table below gives. At fast_hot the function
+bench of the CI run, on the extracted dh_core, lands on code 27, which is
+also the model's search result there.
 
 .. list-table::
    :header-rows: 1
@@ -312,7 +321,7 @@ channel untrimmed at mid code at 0.025 nA/ms and compares. The input noise
 is an estimate from .noise of the input branch at the model's Ith,high,
 integrated over the input pole, because ngspice's devices are silent in
 transient runs. The table below gives the model bench of the last CI run
-(schematic, no mismatch, before trim).
+(extracted dh_core, no mismatch, before trim).
 
 .. list-table::
    :header-rows: 1
@@ -323,35 +332,33 @@ transient runs. The table below gives the model bench of the last CI run
      - fast_hot
    * - Ith,high at mid code, model
      - 3.216 nA
-     - not measured
-     - 2.887 nA
+     - 3.355 nA
+     - 2.898 nA
    * - Ith,high at mid code, transistors
-     - 3.264 nA
-     - not measured
-     - 2.949 nA
+     - 3.266 nA
+     - 3.402 nA
+     - 2.961 nA
    * - Model error (limit 5%)
-     - 1.50%
-     - not measured
-     - 2.10%
+     - 1.54%
+     - 1.39%
+     - 2.13%
    * - Code of an ideal search and of the SAR, model
      - 21 and 20
-     - not measured
-     - 28 and 28
+     - 18 and 18
+     - 28 and 27
    * - Input noise, estimate from .noise
      - 2.44 pA rms
-     - not measured
-     - 2.06 pA rms
+     - 2.66 pA rms
+     - 2.07 pA rms
    * - Input pole
      - 1609 Hz
-     - not measured
-     - 1278 Hz
+     - 1832 Hz
+     - 1282 Hz
 
-At slow_cold the block run of the model stalls in its supply ramp
-(``doc/failures.rst``, item 21). The noise is some 400 times below the 1 nA
-margin of the held state.
+The noise is some 400 times below the 1 nA margin of the held state.
 
-The plot below gives the model's Ith,high against code at tt and fast_hot,
-from the same bench in the CI run.
+The plot below gives the model's Ith,high against code at the three
+corners, from the same bench in the CI run.
 
 .. image:: ith_against_code.png
 
@@ -375,7 +382,7 @@ gate below its source while it is off. The clamp's gate is the Igain cascode
 line, because the switch drivers' rail vr rises to 0.94 V at slow_cold, where
 a clamp on it stole 0.2 nA of Iwidth in the high state. Part-to-part trim
 of Ithresh replaces PTAT compensation. Untrimmed, Ith,high at mid code moves
-from 3.59 nA at slow_cold to 3.14 nA at fast_hot (hyst bench, CI run), 13%
+from 3.59 nA at slow_cold to 3.15 nA at fast_hot (hyst bench, CI run), 13%
 of 3.5 nA with process, supply and temperature together, and the search
 brings it to 3.496 to 3.525 nA at the three corners (single trim runs).
 
@@ -435,10 +442,13 @@ knee of the Ithresh sink with an overdrive of a few pA. At slow_cold
 Ith,high reads 3.59 nA at the 0.25 nA/ms of the hyst bench and 3.40 nA at
 0.025 nA/ms, and the DC value is near 3.39 nA. The width reads 2.22 nA and
 1.98 nA at those rates (lone runs, schematic, no mismatch, before trim). The
-trim bench reads at 0.025 nA/ms, and one trim run takes 9 to 32 minutes of
-CPU, so the trimmed rows are not measured in CI. Mismatch samples at
-slow_cold mostly fail their operating point. The model has no figure at
-slow_cold, where its block run stalls. The drawn ith_dac is not signed off,
+agree bench puts the 0.25 nA/ms ramps 9.06% off DC at tt (last CI run),
+and the DC width at fast_hot is 1.57 nA, 0.07 nA inside its limit (lone
+agree run, extracted dh_core, before trim). The trim bench reads at
+0.025 nA/ms, and one trim run takes 9 to 32 minutes of CPU, so the trimmed
+rows are not measured in CI. The untrimmed Ith,high spreads by 3.37% sigma
+over mean across 30 mismatch samples at tt, over the 3.33% of the stretch
+row. The drawn ith_dac is not signed off,
 because its LVS does not finish, and ith_dac stays schematic in every bench.
 The Ithresh array gives 0.666, 0.656 and 0.632 of its bias at mid code at
 tt, slow_cold and fast_hot against the ideal 0.70 (ithresh bench, schematic),

@@ -12,7 +12,8 @@ moved to stacks of minimum-length devices (revision B, B1 to B7). The table
 below holds each finding, its severity, the fix taken into the design, and
 the test or run that covers it. A run marked *run* names its result and the
 corners it was made at. Figures come from the schematic without mismatch,
-before trim, unless the entry says otherwise.
+before trim, unless the entry says otherwise. The channel's benches have
+simulated the extracted dh_core since the last CI run.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +32,12 @@ before trim, unless the entry says otherwise.
        sixteen in series with a source clamp (MK6, gate on the Igain cascode
        line core_i) that holds its gate below its source while it is off.
      - Run: the hyst bench prints I(M3) and I(M6) at 0.95 Ith,high at every
-       corner. I(M6) is 0.76 pA at tt and 1.4 pA at fast_hot, under 2 pA and 16 pA. I(M3) is 2.7 pA at tt and 182 pA at fast_hot, under 250 pA. At slow_cold both are under 0.001 pA (lone hyst runs, schematic, with the clamp MK6 on core_i).
+       corner. In the last CI run (extracted dh_core, hyst bench from a
+       supply ramp) I(M6) is 0.006 pA at tt, 0.003 pA at slow_cold and
+       1.4 pA at fast_hot, under 2 pA and 16 pA, and I(M3) is 2.3 pA at tt,
+       0.003 pA at slow_cold and 181 pA at fast_hot, under 250 pA. Earlier
+       lone runs from an operating point on the schematic gave I(M6) 0.76 pA
+       at tt.
    * - R2
      - fast_hot, dnl bench. Equal off-leakage of one switch per bit adds
        +0.52 LSB to the MSB step.
@@ -109,14 +115,15 @@ before trim, unless the entry says otherwise.
      - With w = 100b, swapping w0 and w1 changes nothing.
      - minor
      - The planted slip swaps w0 and w2 (1.25 nA).
-     - Run: the fault iw_dac_swap in signoff/senseamp.toml. A fault run outside
-       CI gave widths of 1.49 nA at tt, 1.05 nA at slow_cold and 1.38 nA at
-       fast_hot, each outside 1.5 to 2.5 nA. The in_mirror_copy fault was
-       missed in one whole CI run, because the hyst ramp crossed the halved
-       threshold in its fast part, and then not counted, because its
-       operating point failed at slow_cold. The hyst bench now starts from
-       a supply ramp, and lone fault runs give 1.395 nA at tt, 1.316 nA at
-       slow_cold and 1.216 nA at fast_hot (doc/failures.rst, item 22).
+     - Run: the fault iw_dac_swap in signoff/senseamp.toml. In the last CI
+       run it gives widths of 1.56 nA at tt, 1.48 nA at slow_cold and
+       1.40 nA at fast_hot, so the width row fails at two corners and the
+       fault is caught. The in_mirror_copy fault was missed in one earlier
+       CI run, because the hyst ramp crossed the halved threshold in its
+       fast part, and then not counted, because its operating point failed
+       at slow_cold. The hyst bench now starts from a supply ramp, and the
+       last CI run caught it with widths of 1.40 nA, 1.32 nA and 1.23 nA
+       (doc/failures.rst, item 22).
    * - B1
      - fast_hot, n0 high. Gate current at the unit drains raises Ith,low and
        collapses the width.

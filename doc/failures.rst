@@ -424,7 +424,9 @@ bench (signoff sim, schematic, before trim) the faulted channel reads
 widths of 1.395 nA at tt, 1.316 nA at slow_cold (Ith,high 1.912 nA, Ith,low
 0.596 nA) and 1.216 nA at fast_hot, each under the 1.5 nA limit, and the
 sound channel 2.221 nA at slow_cold and 1.950 nA at fast_hot, as before to
-the fourth digit.
+the fourth digit. The next whole CI run, on the extracted dh_core, caught
+the fault with widths of 1.399 nA, 1.318 nA and 1.226 nA at tt, slow_cold
+and fast_hot.
 
 23. Operating points that leave the Ithresh sink unsettled at tt
 ----------------------------------------------------------------

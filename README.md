@@ -49,60 +49,65 @@ of the plan), and each NMOS block has its own diode fed by a PMOS copy of
 iref. The table below gives the figures of the last whole CI run
 (`.ci/run`, `signoff run signoff/senseamp.toml`) on the extracted dh_core
 and the schematics of the other leaves, with estimated wire loads between
-them, without mismatch, before trim unless the row says otherwise. The trim rows come from single runs outside CI (`signoff sim` with
-a longer time limit), because CI cuts the trim bench at 6 seconds.
+them, without mismatch, before trim unless the row says otherwise. The trim
+rows come from single runs outside CI on the schematic (`signoff sim` with a
+longer time limit), because CI cuts the trim bench at 6 seconds.
 
 | Figure | tt | slow_cold | fast_hot | Limit | Bench |
 |---|---|---|---|---|---|
-| Ith,high at mid code | 3.37 nA | 3.59 nA | 3.14 nA | | hyst |
-| Ith,low at mid code | 1.14 nA | 1.37 nA | 1.19 nA | | hyst |
-| Hysteresis width | 2.23 nA | 2.22 nA | 1.95 nA | 1.5 to 2.5 nA | hyst |
-| I(M3), I(M6) at 0.95 Ith,high | 2.7 pA, 0.76 pA | under 0.001 pA | 182 pA, 1.4 pA | 250 pA, 2 pA (tt) and 16 pA | hyst |
+| Ith,high at mid code | 3.46 nA | 3.59 nA | 3.15 nA | | hyst |
+| Ith,low at mid code | 1.14 nA | 1.36 nA | 1.19 nA | | hyst |
+| Hysteresis width | 2.32 nA | 2.22 nA | 1.97 nA | 1.5 to 2.5 nA | hyst |
+| I(M3), I(M6) at 0.95 Ith,high | 2.3 pA, 0.006 pA | 0.003 pA, 0.003 pA | 181 pA, 1.4 pA | 250 pA, 2 pA (tt) and 16 pA | hyst |
 | High and low state held 20 ms at 2.5 nA | 1 and 1 | 1 and 1 | 1 and 1 | 1 | hold |
-| Supply power, high and low state at 2.5 nA | 46.5 nW, 36.8 nW | 42.1 nW, 33.1 nW | 53.8 nW, 42.8 nW | 80 nW at tt | hold |
-| Delay, 0 to 5 nA step | 0.55 ms | 0.55 ms | 0.53 ms | 1 ms | delay |
-| Thresholds at 0.1 nA/ms | 3.25 nA, 1.19 nA | 3.48 nA, 1.40 nA | 3.02 nA, 1.26 nA | both flips | ramp |
-| Code landed and pattern, after trim | 20, correct | 18, correct | 28, correct | correct | function |
+| Supply power, high and low state at 2.5 nA | 46.5 nW, 36.8 nW | 42.1 nW, 33.1 nW | 53.8 nW, 42.7 nW | 80 nW at tt | hold |
+| Delay, 0 to 5 nA step | 0.55 ms | 0.56 ms | 0.53 ms | 1 ms | delay |
+| Thresholds at 0.1 nA/ms | 3.25 nA, 1.19 nA | 3.48 nA, 1.40 nA | 3.04 nA, 1.26 nA | both flips | ramp |
+| Thresholds from DC sweeps | 3.14 nA, 1.24 nA | | | | agree |
+| Ramp against DC | 9.06% | | | 1% | agree |
+| Code landed and pattern, after trim | 20, correct | 18, correct | 27, correct | correct | function |
 | Ith,high after trim, single run outside CI | 3.496 nA (code 20) | 3.525 nA (code 18) | 3.523 nA (code 28) | 3.36 to 3.64 nA | trim |
 | Search against best code, single run outside CI | 0 LSB | 0 LSB | 0 LSB | 1 LSB | trim |
-| Ith,high at mid code, model and transistors | 3.215 nA, 3.264 nA | no figure | 2.887 nA, 2.949 nA | | model |
-| Model error | 1.50% | no figure | 2.10% | 5% | model |
-| Input noise, estimate from .noise | 2.44 pA rms | no figure | 2.06 pA rms | | model |
+| Ith,high at mid code, model and transistors | 3.216 nA, 3.266 nA | 3.355 nA, 3.402 nA | 2.898 nA, 2.961 nA | | model |
+| Model error | 1.54% | 1.39% | 2.13% | 5% | model |
+| Input noise, estimate from .noise | 2.44 pA rms | 2.66 pA rms | 2.07 pA rms | | model |
 
-The thresholds of the hyst bench come from input ramps of 0.25 nA/ms near
-each edge, and they carry a rate-dependent lag, because n0 climbs through
-the knee of the Ithresh sink with an overdrive of a few pA. At slow_cold
-Ith,high reads 3.59, 3.49, 3.44 and 3.40 nA at 0.25, 0.1, 0.05 and
-0.025 nA/ms, and the width 2.22 to 1.98 nA (lone runs, schematic), so the DC
-width is near 1.96 nA and Ith,high near 3.39 nA there (`doc/failures.rst`,
-item 17). The trim bench and the model bench read Ith,high at 0.025 nA/ms.
-At slow_cold the model bench's block run stalls in its supply ramp and gives
-no figure (`doc/failures.rst`, item 21).
+The hyst bench starts from 0 V supplies and reads its thresholds from input
+ramps of 0.25 nA/ms near each edge. These carry a rate-dependent lag,
+because n0 climbs through the knee of the Ithresh sink with an overdrive of
+a few pA. At tt the agree bench's DC sweeps give Ith,high 3.14 nA and
+Ith,low 1.24 nA, 9.06% from its own ramps, so the DC width there is 1.90 nA.
+A lone run of the same bench at fast_hot gives a DC width of 1.57 nA
+against 1.97 nA from the ramps, inside the 1.5 nA limit by 0.07 nA only
+(`doc/failures.rst`, item 17). The trim bench and the model bench read
+Ith,high at 0.025 nA/ms. At fast_hot the function bench lands on code 27
+with the extracted dh_core, where the model's search gives 27 too and the
+single trim run on the schematic found 28 best.
 
 The logic testbench around `sar_trim` reports no failed check and the reset
 test in Icarus no unknown output. The stock OpenROAD flow routes `sar_trim`
 with no violation and a worst slack of 0.296 ns at the slow corner and
 0.124 ns at the fast corner (both hold), with a 5% derate and the 4.096 kHz
-clock. The planted faults iw_dac_swap and sar_decision were caught in that
-CI run. in_mirror_copy is not counted as caught. Its widths are 1.36 nA at
-tt and 1.22 nA at fast_hot, outside the limit, but the faulted channel's
-operating point fails at slow_cold, and a row that errs at one corner is no
-catch (`doc/failures.rst`, item 22).
+clock. The three planted faults were caught in that CI run. in_mirror_copy
+reads widths of 1.40 nA, 1.32 nA and 1.23 nA at tt, slow_cold and fast_hot,
+and iw_dac_swap 1.56 nA, 1.48 nA and 1.40 nA, each failing the width row at
+one corner or more, and sar_decision fails the logic bench.
 
 The drawn dh_core passes DRC and LVS, takes 1284 um2, and its Igain is
 1.999 times its bias at every corner on the extracted netlist (`signoff run
 signoff/core.toml`). The drawn ith_dac has no DRC violation (sign-off's DRC
 on ith_dac alone, outside CI), but its LVS did not finish in over 20 minutes
-of netgen, so it is not signed off. Over mismatch at tt, 28 of the 30
-samples of the hyst bench gave a figure in the last CI run, and their
-untrimmed Ith,high spreads by 3.27% (sigma over mean). The trim, drift
-and dnl benches are cut at 6 seconds in CI, because one trim run takes 9 to
-32 minutes of CPU with the stacked units, so the trimmed rows and the MSB
-step are not measured there. One dnl run at each corner (`signoff sim`,
-schematic, no mismatch) gives an MSB step error of -0.015 LSB at tt,
-+0.036 LSB at slow_cold and -0.097 LSB at fast_hot. The last whole CI run
-took 3404 s on 8 cores, against the 30 minutes that CI aims at. Every open
-row is in `signoff/pending` with its reason.
+of netgen, so it is not signed off and the channel simulates its schematic.
+Over mismatch at tt, all 30 samples of the hyst bench gave a figure in the
+last CI run, and their untrimmed Ith,high spreads by 3.37% (sigma over
+mean), over the 3.33% of the stretch row. The trim, drift and dnl benches
+are cut at 6 seconds in CI, because one trim run takes 9 to 32 minutes of
+CPU with the stacked units, so the trimmed rows and the MSB step are not
+measured there. One dnl run at each corner (`signoff sim`, schematic, no
+mismatch) gives an MSB step error of -0.015 LSB at tt, +0.036 LSB at
+slow_cold and -0.097 LSB at fast_hot. The last whole CI run took 2827 s on
+8 cores, against the 30 minutes that CI aims at. Every open row is in
+`signoff/pending` with its reason.
 
 The block runs `make units`, `make crossings` and `make unit-mc` pass at
 every corner and crossing. Their figures, and the open findings, are in
