@@ -271,10 +271,9 @@ width of 1.57 nA (extracted dh_core, before trim).
 
 The trim, drift and dnl benches are cut at 6 seconds in CI for their CPU
 time, so Ith,high after trim and the MSB step are not measured there. Single
-trim runs outside CI (schematic, no mismatch, after trim) land on the best
-code at every corner, as the table below gives. At fast_hot the function
-bench of the CI run, on the extracted dh_core, lands on code 27, which is
-also the model's search result there.
+trim runs outside CI (extracted dh_core, no mismatch, after trim) land on
+the best code at every corner, as the table below gives. At fast_hot the
+function bench of the CI run lands on code 27 too.
 
 .. list-table::
    :header-rows: 1
@@ -286,19 +285,19 @@ also the model's search result there.
    * - Code after the search
      - 20
      - 18
-     - 28
+     - 27
    * - Ith,high after trim
-     - 3.496 nA
+     - 3.498 nA
      - 3.525 nA
-     - 3.523 nA
+     - 3.489 nA
    * - Ith,high at the neighbouring code
-     - 3.553 nA (21)
-     - 3.462 nA (17)
-     - 3.476 nA (27)
+     - 3.555 nA (21)
+     - 3.463 nA (17)
+     - 3.535 nA (28)
    * - CPU time of the run
-     - 855 s
-     - 1873 s
-     - 549 s
+     - 860 s
+     - 2034 s
+     - 615 s
 
 The plots below are drawn by ``doc/plots.py`` from the run folder of
 ``signoff run``. The hysteresis comes from the hyst bench and the trim
@@ -384,7 +383,8 @@ a clamp on it stole 0.2 nA of Iwidth in the high state. Part-to-part trim
 of Ithresh replaces PTAT compensation. Untrimmed, Ith,high at mid code moves
 from 3.59 nA at slow_cold to 3.15 nA at fast_hot (hyst bench, CI run), 13%
 of 3.5 nA with process, supply and temperature together, and the search
-brings it to 3.496 to 3.525 nA at the three corners (single trim runs).
+brings it to 3.489 to 3.525 nA at the three corners (single trim runs on
+the extracted dh_core).
 
 The Igain diode and Igain are equal 6 um strips of 30 devices, one for the
 diode and two for Igain, because the kit's model gives a strip more current

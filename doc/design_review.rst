@@ -84,8 +84,9 @@ simulated the extracted dh_core since the last CI run.
      - minor
      - 4.096 kHz search clock, fine ramps only near each edge, a CPU budget
        per run.
-     - Run: one trim run took 855 s of CPU at tt, 1873 s at slow_cold and
-       549 s at fast_hot, one dnl run about 11 minutes and one function run
+     - Run: one trim run on the extracted dh_core took 860 s of CPU at tt,
+       2034 s at slow_cold and 615 s at fast_hot, one dnl run about
+       11 minutes and one function run
        10 to 17 minutes on a loaded machine, with about 1900 devices at 10 to
        15 ms a Newton iteration. The locked rows ask for about 110 runs, so
        trim, drift and dnl are cut at 6 seconds in CI. The CI wall time is
@@ -94,10 +95,10 @@ simulated the extracted dh_core since the last CI run.
      - The trim budget left out the input-settling term.
      - minor
      - The error sum is 1.85 steps, 3.3% of 3.5 nA.
-     - Run: single trim runs outside CI, without mismatch, give Ith,high
-       after trim of 3.496 nA at tt, 3.525 nA at slow_cold and 3.523 nA at
-       fast_hot. ith_high_trimmed over its 10 samples is not measured in CI
-       (B4).
+     - Run: single trim runs outside CI on the extracted dh_core, without
+       mismatch, give Ith,high after trim of 3.498 nA at tt, 3.525 nA at
+       slow_cold and 3.489 nA at fast_hot. ith_high_trimmed over its 10
+       samples is not measured in CI (B4).
    * - R9
      - A shared cascode in triode adds 150 fF to n0 and slows the decision.
      - minor

@@ -296,7 +296,11 @@ Ith,high 3.496 nA, against 3.553 nA at code 21, 855 s of CPU), at slow_cold
 fast_hot (code 28, 3.523 nA, against 3.476 nA at code 27, 549 s of CPU), in
 single trim runs of signoff sim with a longer time limit (schematic, no
 mismatch, after trim). The 3 and 4 codes of
-difference above came from the lag of the faster ramps.
+difference above came from the lag of the faster ramps. On the extracted
+dh_core the same runs land on code 20 at tt (3.498 nA, against 3.555 nA at
+code 21, 860 s), code 18 at slow_cold (3.525 nA, against 3.463 nA at code
+17, 2034 s) and code 27 at fast_hot (3.489 nA, against 3.535 nA at code 28,
+615 s), each the best code.
 
 18. The feedback clamp stole Iwidth at slow_cold
 ------------------------------------------------

@@ -50,8 +50,8 @@ iref. The table below gives the figures of the last whole CI run
 (`.ci/run`, `signoff run signoff/senseamp.toml`) on the extracted dh_core
 and the schematics of the other leaves, with estimated wire loads between
 them, without mismatch, before trim unless the row says otherwise. The trim
-rows come from single runs outside CI on the schematic (`signoff sim` with a
-longer time limit), because CI cuts the trim bench at 6 seconds.
+rows come from single runs outside CI on the same netlists (`signoff sim`
+with a longer time limit), because CI cuts the trim bench at 6 seconds.
 
 | Figure | tt | slow_cold | fast_hot | Limit | Bench |
 |---|---|---|---|---|---|
@@ -66,7 +66,7 @@ longer time limit), because CI cuts the trim bench at 6 seconds.
 | Thresholds from DC sweeps | 3.14 nA, 1.24 nA | | | | agree |
 | Ramp against DC | 9.06% | | | 1% | agree |
 | Code landed and pattern, after trim | 20, correct | 18, correct | 27, correct | correct | function |
-| Ith,high after trim, single run outside CI | 3.496 nA (code 20) | 3.525 nA (code 18) | 3.523 nA (code 28) | 3.36 to 3.64 nA | trim |
+| Ith,high after trim, single run outside CI | 3.498 nA (code 20) | 3.525 nA (code 18) | 3.489 nA (code 27) | 3.36 to 3.64 nA | trim |
 | Search against best code, single run outside CI | 0 LSB | 0 LSB | 0 LSB | 1 LSB | trim |
 | Ith,high at mid code, model and transistors | 3.216 nA, 3.266 nA | 3.355 nA, 3.402 nA | 2.898 nA, 2.961 nA | | model |
 | Model error | 1.54% | 1.39% | 2.13% | 5% | model |
@@ -80,9 +80,9 @@ Ith,low 1.24 nA, 9.06% from its own ramps, so the DC width there is 1.90 nA.
 A lone run of the same bench at fast_hot gives a DC width of 1.57 nA
 against 1.97 nA from the ramps, inside the 1.5 nA limit by 0.07 nA only
 (`doc/failures.rst`, item 17). The trim bench and the model bench read
-Ith,high at 0.025 nA/ms. At fast_hot the function bench lands on code 27
-with the extracted dh_core, where the model's search gives 27 too and the
-single trim run on the schematic found 28 best.
+Ith,high at 0.025 nA/ms. At fast_hot the best code is 27 on the extracted
+dh_core, where the schematic gave 28, and the function bench, the trim
+bench and the model's search all land on it.
 
 The logic testbench around `sar_trim` reports no failed check and the reset
 test in Icarus no unknown output. The stock OpenROAD flow routes `sar_trim`
