@@ -445,7 +445,7 @@ Ith,high reads 3.59 nA at the 0.25 nA/ms of the hyst bench and 3.40 nA at
 agree bench puts the 0.25 nA/ms ramps 9.06% off DC at tt (last CI run),
 and the DC width at fast_hot is 1.57 nA, 0.07 nA inside its limit (lone
 agree run, extracted dh_core, before trim). The trim bench reads at
-0.025 nA/ms, and one trim run takes 9 to 32 minutes of CPU, so the trimmed
+0.025 nA/ms, and one trim run takes 10 to 34 minutes of CPU, so the trimmed
 rows are not measured in CI. The untrimmed Ith,high spreads by 3.37% sigma
 over mean across 30 mismatch samples at tt, over the 3.33% of the stretch
 row. The drawn ith_dac is not signed off,

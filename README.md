@@ -101,7 +101,7 @@ of netgen, so it is not signed off and the channel simulates its schematic.
 Over mismatch at tt, all 30 samples of the hyst bench gave a figure in the
 last CI run, and their untrimmed Ith,high spreads by 3.37% (sigma over
 mean), over the 3.33% of the stretch row. The trim, drift and dnl benches
-are cut at 6 seconds in CI, because one trim run takes 9 to 32 minutes of
+are cut at 6 seconds in CI, because one trim run takes 10 to 34 minutes of
 CPU with the stacked units, so the trimmed rows and the MSB step are not
 measured there. One dnl run at each corner (`signoff sim`, schematic, no
 mismatch) gives an MSB step error of -0.015 LSB at tt, +0.036 LSB at
