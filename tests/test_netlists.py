@@ -174,12 +174,9 @@ PROBES = {"x87": "xm3_1", "x96": "xm6_1"}
 
 
 def device_nets(path):
-    nets = {}
-    for line in path.read_text().splitlines():
-        words = line.lower().split()
-        if words and words[0].startswith("x") and len(words) > 4:
-            nets[words[0]] = words[1:4]
-    return nets
+    """Drain, gate and source of every device line, by instance name."""
+    devices = (device(line) for line in logical_lines(path.read_text()) if line.startswith("x"))
+    return {name: nets[:3] for name, nets, _, _ in devices}
 
 
 @pytest.mark.parametrize("extracted, schematic", PROBES.items())
