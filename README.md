@@ -77,9 +77,9 @@ ramps of 0.25 nA/ms near each edge. These carry a rate-dependent lag,
 because n0 climbs through the knee of the Ithresh sink with an overdrive of
 a few pA. At tt the agree bench's DC sweeps give Ith,high 3.14 nA and
 Ith,low 1.24 nA, 9.06% from its own ramps, so the DC width there is 1.90 nA.
-A lone run of the same bench at fast_hot gives a DC width of 1.57 nA
-against 1.97 nA from the ramps, inside the 1.5 nA limit by 0.07 nA only
-(`doc/failures.rst`, item 17). The trim bench and the model bench read
+A lone run of the same bench at fast_hot (extracted dh_core, before trim)
+gives a DC width of 1.57 nA against 1.97 nA from the ramps, inside the
+1.5 nA limit by 0.07 nA only (`doc/failures.rst`, item 17). The trim bench and the model bench read
 Ith,high at 0.025 nA/ms. At fast_hot the best code is 27 on the extracted
 dh_core, where the schematic gave 28, and the function bench, the trim
 bench and the model's search all land on it.
