@@ -30,7 +30,7 @@ build: netlists cosim layout
 # Tests and sign-off
 # ---------------------------------------------------------------------------
 
-check: build synth lint
+check: build synth lint ith-dac-lvs
 	$(MAKE) --no-print-directory tests
 	$(MAKE) --no-print-directory signoff
 
@@ -52,15 +52,21 @@ ithresh: build
 	    $(SIGNOFF) sim $(MAIN) ithresh --corner $$corner --samples 0 -j 1 || exit 1; \
 	done
 
-# Every configuration runs whole, and the pending list is printed even when
-# one of them fails, so the log always shows what is still open.
+# Every configuration runs whole and at the same time, because the LVS of
+# the drawn ith_dac holds one core for netgen's 20 minutes (doc/failures.rst,
+# item 25). Each log is printed when all have ended, and the pending list is
+# printed even when one of them fails, so the log always shows what is open.
 signoff:
 	@status=0; \
 	for config in $(CONFIGS); do \
+	    $(SIGNOFF) run $$config > build/signoff-$$(basename $$config .toml).log 2>&1 & \
+	done; \
+	wait; \
+	for config in $(CONFIGS); do \
+	    log=build/signoff-$$(basename $$config .toml).log; \
 	    echo "== signoff run $$config"; \
-	    $(SIGNOFF) run $$config | tee build/signoff-$$(basename $$config .toml).log; \
-	    verdict=$$(tail -n 1 build/signoff-$$(basename $$config .toml).log); \
-	    case "$$verdict" in \
+	    cat $$log; \
+	    case "$$(tail -n 1 $$log)" in \
 	        "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
 	        *) status=1 ;; \
 	    esac; \

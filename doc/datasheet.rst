@@ -427,10 +427,15 @@ units is one strip of 170 gates, the strips sit in a common-centroid order
 with dummy strips at both ends, and the block takes 557 um by 64 um
 (35,400 um2, against the 8000 um2 of the area budget), because the series
 gates without contacts fill only 15% of the strip area with gate. The kit's
-DRC deck in sign-off finds no violation in it, run on ith_dac alone outside
-CI. LVS of the drawn block against its split netlist of 26,120 devices did
-not finish in over 20 minutes of netgen, so ith_dac is not signed off and
-every bench simulates its schematic.
+DRC deck finds no violation in it (``signoff run signoff/core.toml``).
+Sign-off's LVS of the drawn block against its split netlist stops when
+netgen reaches its 20-minute limit, and stands in signoff/pending. The
+project's reduced LVS (``make ith-dac-lvs``) merges the series and parallel
+devices of Magic's extraction and of the drawn netlist alike, from 26,111
+devices to 39 on each side, and netgen with the kit's set-up reports a
+unique match. Every bench simulates the schematic of ith_dac, because an
+operating point of the drawn array had not converged after 16 minutes of
+ngspice.
 
 .. image:: ith_dac_layout.png
 
@@ -448,8 +453,9 @@ agree run, extracted dh_core, before trim). The trim bench reads at
 0.025 nA/ms, and one trim run takes 10 to 34 minutes of CPU, so the trimmed
 rows are not measured in CI. The untrimmed Ith,high spreads by 3.37% sigma
 over mean across 30 mismatch samples at tt, over the 3.33% of the stretch
-row. The drawn ith_dac is not signed off,
-because its LVS does not finish, and ith_dac stays schematic in every bench.
+row. Sign-off's LVS of the drawn ith_dac does not finish, and a reduced
+LVS of the project's own stands in for it; ith_dac stays schematic in every
+bench.
 The Ithresh array gives 0.666, 0.656 and 0.632 of its bias at mid code at
 tt, slow_cold and fast_hot against the ideal 0.70 (ithresh bench, schematic),
 because the gate current of each copy feeds its own source, and the trim

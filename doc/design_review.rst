@@ -291,7 +291,10 @@ narrow fingers (doc/failures.rst, item 16). The project's own script for
 LU.b and the wide-line rules is not written, because sign-off's DRC judges
 both. ith_dac is drawn by ``layout/ith_dac.tcl`` in the same style, its
 units in a common-centroid order with dummies at both ends, over 557 um by
-64 um. ``signoff run --only drc`` on a configuration of ith_dac alone, outside
-CI, gave no violation. netgen's LVS against the drawn netlist of 26,120
-devices did not finish in over 20 minutes, so ith_dac has no LVS result and
-stays out of ``signoff/core.toml`` (signoff/pending).
+64 um. It is in ``signoff/core.toml``, whose DRC gives it no violation.
+Sign-off's LVS of it against the drawn netlist stops when netgen reaches its
+20-minute limit on 26,111 devices, and stands in signoff/pending with a
+'tool:' reason. ``make ith-dac-lvs`` stands in: both netlists reduced by
+series and parallel merging to 39 devices, matched uniquely by netgen with
+the kit's set-up, and the planted slip of one strip to the wrong bit fails
+it (doc/failures.rst, item 25).

@@ -465,3 +465,32 @@ a flip only once out has left a band of 10% of vdd on either side of vdd/2,
 and reads the threshold at the first crossing of vdd/2 after out left the
 old side. A synthetic sweep with such a wiggle is among the test cases, and
 the planted bugs of the reader were remade against the new code.
+
+
+25. Sign-off's LVS of the drawn ith_dac does not finish
+-------------------------------------------------------
+
+A configuration of ith_dac alone, run with ``signoff run --only lvs``,
+stopped with "netgen had not finished after 20 minutes" (1292 s in all, on
+a loaded machine). Magic's extraction and sign-off's own steps took under
+two minutes; netgen held the rest. netgen's time on a model of the array
+grows about as the cube of the stack height: 151 chains, in the array's
+groups, of 5, 10, 20 and 40 equal devices, each netlist in a shuffled order,
+took 0.6, 1.5, 9.4 and 85.5 s, which puts the drawn 170 near two hours. The
+kit's own netgen set-up, run by hand on Magic's extraction, also starts by
+matching all 26,111 devices, because it merges series devices only in its
+property phase.
+
+Fix: none in sign-off, whose command is not edited, and no time-out that
+CI can hold covers two hours. ``layout/ith_dac_lvs.py`` (make ith-dac-lvs,
+part of make check) stands in. It reduces Magic's flat extraction and the
+drawn netlist alike, series devices through a node that only their channels
+touch into one device whose length is the sum, and parallel devices into one
+whose width is the sum, and compares the two with netgen and the kit's
+set-up. Each side falls from 26,111 to 39 devices, and netgen reports
+"Circuits match uniquely." in about 2 s. The planted slip, the first strip
+of the 16-unit bit wired to the gate line of bit 3, leaves bit 4 at 24.0 um
+and bit 3 at 14.4 um against 25.6 and 12.8 um, and the check fails with
+property errors (tests/test_ith_dac_lvs.py). ith_dac is in
+``signoff/core.toml``, where its DRC passes and its LVS stands in
+signoff/pending with a reason that starts with 'tool:'.

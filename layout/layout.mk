@@ -7,7 +7,7 @@ LAYOUT_DIR     := build/layout
 LAYOUT_RC      := /opt/pdk/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS        := dh_core ith_dac
 
-.PHONY: layout
+.PHONY: layout ith-dac-lvs
 
 layout: $(LAYOUTS:%=$(LAYOUT_DIR)/%.gds)
 
@@ -31,6 +31,22 @@ netlists: $(NETLIST_DIR)/ith_dac_drawn.spice
 $(NETLIST_DIR)/ith_dac_drawn.spice: layout/ith_dac_drawn.py xschem/leaves.py
 	@mkdir -p $(NETLIST_DIR)
 	$(PYTHON) layout/ith_dac_drawn.py $@
+
+# ---------------------------------------------------------------------------
+# LVS of ith_dac on reduced netlists
+# ---------------------------------------------------------------------------
+
+# Sign-off's netgen does not finish on the flat array (doc/failures.rst,
+# item 25), so this check stands in for its LVS of ith_dac: Magic's flat
+# extraction and the drawn netlist, each reduced by series and parallel
+# merging, compared by netgen with the kit's set-up.
+LVS_DIR        := $(LAYOUT_DIR)/ith_dac_lvs
+
+ith-dac-lvs: $(LAYOUT_DIR)/ith_dac.gds $(NETLIST_DIR)/ith_dac_drawn.spice
+	@rm -rf $(LVS_DIR) && mkdir -p $(LVS_DIR)
+	CELL=ith_dac FOLDER=$(LVS_DIR) $(MAGIC) -dnull -noconsole -rcfile $(LAYOUT_RC) layout/extract_flat.tcl \
+	    < /dev/null > $(LVS_DIR)/extract.log 2>&1 || { cat $(LVS_DIR)/extract.log; exit 1; }
+	$(PYTHON) layout/ith_dac_lvs.py $(LVS_DIR)/ith_dac.spice $(NETLIST_DIR)/ith_dac_drawn.spice $(LVS_DIR)
 
 # ---------------------------------------------------------------------------
 # Extracted dh_core

@@ -95,9 +95,15 @@ one corner or more, and sar_decision fails the logic bench.
 
 The drawn dh_core passes DRC and LVS, takes 1284 um2, and its Igain is
 1.999 times its bias at every corner on the extracted netlist (`signoff run
-signoff/core.toml`). The drawn ith_dac has no DRC violation (sign-off's DRC
-on ith_dac alone, outside CI), but its LVS did not finish in over 20 minutes
-of netgen, so it is not signed off and the channel simulates its schematic.
+signoff/core.toml`). The drawn ith_dac passes DRC in the same run, but
+sign-off's LVS of its 26,111 devices stops when netgen reaches its 20-minute
+limit, so it stands in signoff/pending with a reason that starts with
+'tool:'. `make ith-dac-lvs` stands in for it: Magic's extraction and the
+drawn netlist, each reduced to 39 devices by series and parallel merging,
+match in netgen with the kit's set-up, and a planted slip of one strip to
+the wrong bit fails it. The channel's benches simulate the schematic of
+ith_dac, because an operating point of the drawn array had not converged
+after 16 minutes of ngspice.
 Over mismatch at tt, all 30 samples of the hyst bench gave a figure in the
 last CI run, and their untrimmed Ith,high spreads by 3.37% (sigma over
 mean), over the 3.33% of the stretch row. The trim, drift and dnl benches
@@ -122,6 +128,7 @@ every corner and crossing. Their figures, and the open findings, are in
     make crossings  # the same at ss 0 C 1.08 V, ff 70 C 1.08 V and ss 70 C 1.32 V
     make unit-mc    # 30-sample Monte Carlo of one ith_dac unit stack at tt
     make layout     # the dh_core and ith_dac layouts, by Magic from layout/*.tcl
+    make ith-dac-lvs  # LVS of the drawn ith_dac on reduced netlists, standing in for sign-off's
     make lint       # Verilator lint of sar_trim
     make logic      # testbench and reset test of sar_trim in Icarus
     make flow       # sar_trim through the kit's stock OpenROAD flow
@@ -143,15 +150,18 @@ NumPy and pytest. `doc/layout_png.py`
 needs KLayout's Python module, which `$PYTHON_EXE` has.
 
 The kit's DRC deck in sign-off judges the substrate-tie distance (LU.b) and
-the wide-line spacing rules on the drawn block, so the project has no
-script of its own for them.
+the wide-line spacing rules on the drawn blocks, so the project has no
+script of its own for them. The one check of sign-off that the project
+stands in for is the LVS of the drawn ith_dac, whose netgen run does not
+end within sign-off's time limit (`make ith-dac-lvs`, doc/failures.rst,
+item 25).
 
 ## 5 Repository
 
 | Folder | Content |
 |---|---|
 | xschem/ | leaf device tables, their generator, schematics and symbols |
-| layout/ | Magic scripts of the dh_core and ith_dac layouts, the drawn ith_dac netlist and the build rules |
+| layout/ | Magic scripts of the dh_core and ith_dac layouts and of a flat extraction, the drawn ith_dac netlist, the reduced LVS of ith_dac and the build rules |
 | ip/ | hand-written top with wire loads |
 | rtl/ | sar_trim, its d_cosim wrapper and build rules |
 | flow/ | configuration, constraints and run script of the stock OpenROAD flow |
