@@ -299,6 +299,40 @@ function bench of the CI run lands on code 27 too.
      - 2034 s
      - 615 s
 
+Over the 10 mismatch samples of the trim row at each corner (signoff sim of
+the trim bench outside CI, extracted dh_core, after trim), every run that
+gave a figure lies inside 3.36 to 3.64 nA, as the table below gives. Five
+runs stopped with 'timestep too small' where ngspice fell behind the
+co-simulated logic (doc/failures.rst, item 26), and count as misses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Runs with a figure
+     - 9 of 10
+     - 7 of 10
+     - 9 of 10
+   * - Ith,high after trim
+     - 3.473 to 3.519 nA
+     - 3.503 to 3.529 nA
+     - 3.498 to 3.523 nA
+   * - Codes after the search
+     - 16 to 22
+     - 14 to 20
+     - 25 to 30
+   * - Search against the best code
+     - 0 LSB in 9
+     - 0 LSB in 7
+     - 0 LSB in 7, 1 LSB in 2
+   * - CPU time of one run
+     - 849 to 1120 s
+     - 1937 to 2312 s
+     - 575 to 709 s
+
 The plots below are drawn by ``doc/plots.py`` from the run folder of
 ``signoff run``. The hysteresis comes from the hyst bench and the trim
 search from the function bench at tt.
@@ -450,8 +484,9 @@ Ith,high reads 3.59 nA at the 0.25 nA/ms of the hyst bench and 3.40 nA at
 agree bench puts the 0.25 nA/ms ramps 9.06% off DC at tt (last CI run),
 and the DC width at fast_hot is 1.57 nA, 0.07 nA inside its limit (lone
 agree run, extracted dh_core, before trim). The trim bench reads at
-0.025 nA/ms, and one trim run takes 10 to 34 minutes of CPU, so the trimmed
-rows are not measured in CI. The untrimmed Ith,high spreads by 3.37% sigma
+0.025 nA/ms, and one trim run takes 10 to 39 minutes of CPU, so the trimmed
+rows are not measured in CI, and 5 of the 30 mismatch runs made outside CI
+stopped where ngspice fell behind the co-simulated logic. The untrimmed Ith,high spreads by 3.37% sigma
 over mean across 30 mismatch samples at tt, over the 3.33% of the stretch
 row. Sign-off's LVS of the drawn ith_dac does not finish, and a reduced
 LVS of the project's own stands in for it; ith_dac stays schematic in every

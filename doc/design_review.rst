@@ -85,7 +85,9 @@ simulated the extracted dh_core since the last CI run.
      - 4.096 kHz search clock, fine ramps only near each edge, a CPU budget
        per run.
      - Run: one trim run on the extracted dh_core took 860 s of CPU at tt,
-       2034 s at slow_cold and 615 s at fast_hot, one dnl run about
+       2034 s at slow_cold and 615 s at fast_hot, and 849 to 1120 s, 1937
+       to 2312 s and 575 to 709 s over the mismatch samples of the trim row
+       (signoff sim outside CI), one dnl run about
        11 minutes and one function run
        10 to 17 minutes on a loaded machine, with about 1900 devices at 10 to
        15 ms a Newton iteration. The locked rows ask for about 110 runs, so
@@ -156,10 +158,15 @@ simulated the extracted dh_core since the last CI run.
      - The trim bench sweeps no code range. After the search it ramps the
        whole channel at 0.025 nA/ms through a 0.5 nA window at the searched
        code, and at further codes chosen from the thresholds read so far,
-       until two neighbouring codes bracket 3.5 nA (two ramps at each corner
-       in the runs of R7).
-     - Run: as R7. The CPU time is still 6 to 21 times the 90 s budget, so
-       the trimmed rows are not measured in CI. Open.
+       until two neighbouring codes bracket 3.5 nA (two ramps in every run
+       of R7, and in the 28 runs outside CI over mismatch, nominal runs
+       included, that gave a figure).
+     - Run: as R7. The CPU time is still 6 to 26 times the 90 s budget, so
+       the trimmed rows are not measured in CI. Open. Outside CI, the trim
+       row's 10 mismatch samples at each corner give Ith,high after trim of
+       3.473 to 3.529 nA in the 25 runs that gave a figure; five runs
+       stopped where ngspice fell behind the co-simulated logic
+       (doc/failures.rst, item 26).
    * - B5
      - The gate load of a bias line is a gain term, and the shared vbn was far
        over it.

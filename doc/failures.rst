@@ -494,3 +494,29 @@ and bit 3 at 14.4 um against 25.6 and 12.8 um, and the check fails with
 property errors (tests/test_ith_dac_lvs.py). ith_dac is in
 ``signoff/core.toml``, where its DRC passes and its LVS stands in
 signoff/pending with a reason that starts with 'tool:'.
+
+
+26. The trim transient stops where the logic runs ahead of ngspice
+------------------------------------------------------------------
+
+Over the row's 10 mismatch samples at each corner and the nominal run
+(signoff sim of the trim bench outside CI, extracted dh_core), five of 33
+runs stopped with "Timestep too small": tt sample 4 at 33.569 ms, slow_cold
+samples 3 and 10 at 40.405 ms, slow_cold sample 7 at 26.733 ms and fast_hot
+sample 10 at 33.569 ms. Each time is a fall of apply, 24 clock cycles after
+a bit was set, exactly the time at which the co-simulated logic stood, and
+each stop follows ngspice's message that its own time is behind the
+logic's. d_cosim steps the logic to each trial time and cannot step it
+back, so a step that ngspice rejects across an output change of the logic
+leaves the logic ahead of the circuit. The runs that passed print the same
+message at the start of each bit, and their figures show no harm from it.
+
+Attempt 1: the tester's current followed apply through a bridge of its own
+with 100 us edges in place of 1 us. Of the five stopped runs, tt sample 4
+(code 21, 3.4917 nA), fast_hot sample 10 (code 25, 3.4771 nA) and slow_cold
+sample 10 (code 16, 3.4823 nA) then passed, each on its best code, while
+slow_cold samples 3 and 7 stopped at the same times as before, and the
+nominal slow_cold run, which had passed, stopped at 33.569 ms. The nominal
+tt and fast_hot runs gave the same codes and figures as before. The change
+moves the stops from run to run rather than removing them, so the bench
+keeps its 1 us edges. Not fixed.

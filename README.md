@@ -50,8 +50,11 @@ iref. The table below gives the figures of the last whole CI run
 (`.ci/run`, `signoff run signoff/senseamp.toml`) on the extracted dh_core
 and the schematics of the other leaves, with estimated wire loads between
 them, without mismatch, before trim unless the row says otherwise. The trim
-rows come from single runs outside CI on the same netlists (`signoff sim`
-with a longer time limit), because CI cuts the trim bench at 6 seconds.
+rows come from runs outside CI on the same netlists (`signoff sim` with a
+longer time limit), because CI cuts the trim bench at 6 seconds. Over the
+mismatch samples, five of the 30 runs stopped with 'timestep too small'
+where ngspice fell behind the co-simulated logic, and are counted as misses
+(`doc/failures.rst`, item 26).
 
 | Figure | tt | slow_cold | fast_hot | Limit | Bench |
 |---|---|---|---|---|---|
@@ -68,6 +71,8 @@ with a longer time limit), because CI cuts the trim bench at 6 seconds.
 | Code landed and pattern, after trim | 20, correct | 18, correct | 27, correct | correct | function |
 | Ith,high after trim, single run outside CI | 3.498 nA (code 20) | 3.525 nA (code 18) | 3.489 nA (code 27) | 3.36 to 3.64 nA | trim |
 | Search against best code, single run outside CI | 0 LSB | 0 LSB | 0 LSB | 1 LSB | trim |
+| Ith,high after trim, 10 mismatch samples outside CI | 3.473 to 3.519 nA (9 runs) | 3.503 to 3.529 nA (7 runs) | 3.498 to 3.523 nA (9 runs) | 3.36 to 3.64 nA | trim |
+| Search against best code, same samples | 0 LSB in 9 | 0 LSB in 7 | 0 LSB in 7, 1 LSB in 2 | 1 LSB | trim |
 | Ith,high at mid code, model and transistors | 3.216 nA, 3.266 nA | 3.355 nA, 3.402 nA | 2.898 nA, 2.961 nA | | model |
 | Model error | 1.54% | 1.39% | 2.13% | 5% | model |
 | Input noise, estimate from .noise | 2.44 pA rms | 2.66 pA rms | 2.07 pA rms | | model |
@@ -107,7 +112,7 @@ after 16 minutes of ngspice.
 Over mismatch at tt, all 30 samples of the hyst bench gave a figure in the
 last CI run, and their untrimmed Ith,high spreads by 3.37% (sigma over
 mean), over the 3.33% of the stretch row. The trim, drift and dnl benches
-are cut at 6 seconds in CI, because one trim run takes 10 to 34 minutes of
+are cut at 6 seconds in CI, because one trim run takes 10 to 39 minutes of
 CPU with the stacked units, so the trimmed rows and the MSB step are not
 measured there. One dnl run at each corner (`signoff sim`, schematic, no
 mismatch) gives an MSB step error of -0.015 LSB at tt, +0.036 LSB at
