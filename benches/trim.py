@@ -77,6 +77,13 @@ csens   iin   0     10p
 vsel    sel   0  dc 0
 btest   iin   0  i = 3.5n * v(apply_a) / {{vdd}} * (1 - v(sel))
 
+* Analog breakpoints at every clock edge, and 1 ns after it, where the
+* logic changes its outputs. ngspice's steps then end on each edge, so a
+* rejected step never leaves the logic ahead of the circuit: without them,
+* 5 of 33 runs stopped with 'timestep too small' at a fall of apply
+* (doc/failures.rst, item 26).
+vbrk    brk   0  pulse(0 1 0 1n 1n {{0.5/4096 - 1n}} {{1/4096}})
+rbrk    brk   0  1G
 vosc    oscin 0  dc 0
 aclk    oscin clk  clock
 .model clock d_osc(cntl_array=[-1 1] freq_array=[4096 4096] duty_cycle=0.5

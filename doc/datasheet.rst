@@ -404,7 +404,9 @@ low threshold and carries a whole 62.5 pA unit with its gate at 0 V at
 fast_hot, so every NMOS current source is a series stack of 0.13 um
 devices, which keep the short device's threshold. The ith_dac unit is 170
 devices of 1.6 um (35 um2 of gate), sized by a 30-sample Monte Carlo at tt
-(3 sigma of the MSB step estimated at 0.40 LSB). At fast_hot its diode sits
+(3 sigma of the MSB step estimated at 0.40 LSB; the dnl bench over 30
+mismatch samples at tt, outside CI on the extracted dh_core before trim,
+gives -0.294 to +0.417 LSB at mean +-3 sigma). At fast_hot its diode sits
 at 129 mV and an off unit carries 8.5% of an on unit (``make units``). Each
 NMOS block has its own self-cascoded diode fed by a PMOS copy of iref, so
 the gate current of one block's units is a gain term of that block alone.

@@ -151,7 +151,12 @@ simulated the extracted dh_core since the last CI run.
        30-sample Monte Carlo of one stack with both draws.
      - Run (make unit-mc): sigma 1.97% for one unit and 0.65% for a 16-unit
        instance, 3 sigma of the MSB step 0.40 LSB estimated. The dnl bench
-       over 30 samples gives no figure in CI, where dnl is cut at 6 seconds (B4). Single dnl runs without mismatch give -0.015 LSB at tt, +0.036 LSB at slow_cold and -0.097 LSB at fast_hot, and three samples at tt span -0.13 to +0.22 LSB at mean +-3 sigma.
+       over 30 samples gives no figure in CI, where dnl is cut at 6 seconds
+       (B4). Single dnl runs without mismatch give -0.015 LSB at tt,
+       +0.036 LSB at slow_cold and -0.097 LSB at fast_hot. Over the row's
+       30 samples at tt (signoff sim outside CI, extracted dh_core, before
+       trim) the MSB step error is -0.294 to +0.417 LSB at mean +-3 sigma
+       (sigma 0.118 LSB), inside 0.5 LSB.
    * - B4
      - A trim run at fast_hot over its CPU budget.
      - serious

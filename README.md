@@ -116,7 +116,10 @@ are cut at 6 seconds in CI, because one trim run takes 10 to 39 minutes of
 CPU with the stacked units, so the trimmed rows and the MSB step are not
 measured there. One dnl run at each corner (`signoff sim`, schematic, no
 mismatch) gives an MSB step error of -0.015 LSB at tt, +0.036 LSB at
-slow_cold and -0.097 LSB at fast_hot. The last whole CI run took 2827 s on
+slow_cold and -0.097 LSB at fast_hot. Over the row's 30 mismatch samples
+at tt (`signoff sim` outside CI, extracted dh_core, before trim), the MSB
+step error lies at -0.294 to +0.417 LSB at mean +-3 sigma, inside the
+0.5 LSB limit. The last whole CI run took 2827 s on
 8 cores, against the 30 minutes that CI aims at. Every open row is in
 `signoff/pending` with its reason.
 
