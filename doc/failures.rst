@@ -519,4 +519,23 @@ slow_cold samples 3 and 7 stopped at the same times as before, and the
 nominal slow_cold run, which had passed, stopped at 33.569 ms. The nominal
 tt and fast_hot runs gave the same codes and figures as before. The change
 moves the stops from run to run rather than removing them, so the bench
-keeps its 1 us edges. Not fixed.
+keeps its 1 us edges.
+
+Attempt 2: a pulse source in the trim bench puts an analog breakpoint on
+every clock edge and 1 ns after it, so that ngspice's steps end on the edges
+where the logic changes its outputs. Rerun with it (single runs of trim.py
+with the same samples' headers, on a loaded machine), tt sample 4 (code 21,
+3.4916 nA) and fast_hot sample 10 (code 25, 3.4771 nA) give the codes of
+attempt 1 and its figures within 0.01 pA, and slow_cold sample 7, which
+stopped in both earlier runs, lands on code 19, its best, at 3.4741 nA. None
+of the three logs holds the message that ngspice's time is behind the
+logic's. The nominal tt and fast_hot runs give the same codes and figures as
+before (code 20, 3.498 nA; code 27, 3.4886 nA). The breakpoints cost CPU:
+1266 s and 1031 s for those nominal runs against 947 to 973 s and 542 to 618
+s without them, and 2844 s for slow_cold sample 7. The bench now has the
+breakpoints. Slow_cold samples 3 and 10 and the nominal slow_cold run with
+them were stopped unfinished to make room for CI, so the fix is shown on
+three of the five stopped runs, and the mismatch figures of the trim row
+above come from the bench without it. The function and legal benches drive
+the same logic without breakpoints; they pass at every corner in CI, without
+mismatch, and were not rerun.
