@@ -54,7 +54,9 @@ rows come from runs outside CI on the same netlists (`signoff sim` with a
 longer time limit), because CI cuts the trim bench at 6 seconds. Over the
 mismatch samples, five of the 30 runs stopped with 'timestep too small'
 where ngspice fell behind the co-simulated logic, and are counted as misses
-(`doc/failures.rst`, item 26).
+(`doc/failures.rst`, item 26). The bench now puts an analog breakpoint on
+every clock edge, and with it three of the five, rerun singly, land on
+their best codes; the other two were not rerun to the end.
 
 | Figure | tt | slow_cold | fast_hot | Limit | Bench |
 |---|---|---|---|---|---|
