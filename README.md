@@ -121,7 +121,7 @@ mismatch) gives an MSB step error of -0.015 LSB at tt, +0.036 LSB at
 slow_cold and -0.097 LSB at fast_hot. Over the row's 30 mismatch samples
 at tt (`signoff sim` outside CI, extracted dh_core, before trim), the MSB
 step error lies at -0.294 to +0.417 LSB at mean +-3 sigma, inside the
-0.5 LSB limit. The last whole CI run took 2827 s on
+0.5 LSB limit. The last whole CI run took 2772 s on
 8 cores, against the 30 minutes that CI aims at. Every open row is in
 `signoff/pending` with its reason.
 
