@@ -78,10 +78,11 @@ vsel    sel   0  dc 0
 btest   iin   0  i = 3.5n * v(apply_a) / {{vdd}} * (1 - v(sel))
 
 * Analog breakpoints at every clock edge, and 1 ns after it, where the
-* logic changes its outputs. ngspice's steps then end on each edge, so a
-* rejected step never leaves the logic ahead of the circuit: without them,
-* 5 of 33 runs stopped with 'timestep too small' at a fall of apply
-* (doc/failures.rst, item 26).
+* logic changes its outputs, so that ngspice's steps end on each edge.
+* Without them, 5 of 33 runs stopped with 'timestep too small' at a fall of
+* apply, where ngspice had fallen behind the logic; with them, three of
+* those five were rerun and passed with no such message (doc/failures.rst,
+* item 26).
 vbrk    brk   0  pulse(0 1 0 1n 1n {{0.5/4096 - 1n}} {{1/4096}})
 rbrk    brk   0  1G
 vosc    oscin 0  dc 0
