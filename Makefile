@@ -10,10 +10,11 @@ MAIN      := signoff/senseamp.toml
 export OPENBLAS_NUM_THREADS = 1
 export OMP_NUM_THREADS      = 1
 
-.PHONY: all build check tests lint logic flow ithresh signoff clean
+.PHONY: all build check tests lint logic flow ithresh fold-check signoff clean
 
+# A first look: the hysteresis of the channel at tt, from DC folds
 all: build
-	$(SIGNOFF) sim $(MAIN) function --corner tt
+	$(SIGNOFF) sim $(MAIN) hyst --corner tt --samples 0
 
 include xschem/xschem.mk
 include rtl/rtl.mk
@@ -50,6 +51,13 @@ flow:
 ithresh: build
 	for corner in tt slow_cold fast_hot; do \
 	    $(SIGNOFF) sim $(MAIN) ithresh --corner $$corner --samples 0 -j 1 || exit 1; \
+	done
+
+# The cell held two fine steps either side of its fold for 40 ms at mid
+# code, a record outside CI
+fold-check: build
+	for corner in tt slow_cold fast_hot; do \
+	    $(SIGNOFF) sim $(MAIN) foldcheck --corner $$corner --samples 0 -j 1 || exit 1; \
 	done
 
 # Every configuration runs whole and at the same time, because the LVS of

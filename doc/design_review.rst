@@ -206,6 +206,59 @@ simulated the extracted dh_core since the last CI run.
        1.57 nA against 1.97 nA from the ramps (lone runs, extracted
        dh_core, doc/failures.rst, item 17). The hyst bench now starts from
        a supply ramp (items 22 and 23).
+   * - C1
+     - fast_hot, trim bench. Ith,high read from 0.025 nA/ms ramps lags the
+       DC threshold by about 1.3 steps, so the bench names as best the code
+       that the search found.
+     - serious
+     - Every threshold that a row judges is a DC fold of the cell, found by
+       continuation from the settled state at zero input
+       (``benches/folds.py``). The trim bench reads folds at the landed
+       code and its neighbours until two neighbouring codes bracket 3.5 nA.
+     - Run: the trim bench on folds over the trim row's samples in CI (see
+       CPU below and the README's table). The run that steps the input to
+       the fold plus a quarter step at the search's timing belongs to the
+       next piece of work on the fast_hot margins and is not built yet.
+   * - C2
+     - fast_hot, mid code. The DC width is 1.57 nA against the 1.5 nA
+       limit, under one sigma of Iwidth's mismatch.
+     - serious
+     - None yet. The cause of the 22% that Iwidth loses at fast_hot is the
+       next piece of work.
+     - Run: the hyst bench on folds gives the DC width at every corner in
+       CI. The block run of every current into n0 and the 30-sample width
+       run at fast_hot are not built yet.
+   * - C3
+     - A part powered up in the field sits at code 0, near 2.3 nA.
+     - serious
+     - None yet. A stored code for sar_trim is the next piece of work.
+     - Not built yet.
+   * - C4
+     - fast_hot. The search lands on code 27 of 31, and 3 sigma of the
+       untrimmed spread needs about 6.5 codes above it.
+     - serious
+     - None yet. Restoring the gain that the units' gate current takes at
+       fast_hot is the next piece of work.
+     - Run: the trim bench names the landed and best codes on folds at
+       every corner in CI. The landed-code window of make units is not
+       built yet.
+   * - C5
+     - A whole CI run with every locked row. Trim and dnl on ramps need
+       some 82,000 s of CPU.
+     - serious
+     - Thresholds from DC folds. A fold point starts from the one before
+       and converges in a few Newton iterations. The folds' settling
+       transient and the trim search run at the tolerances and
+       breakpoints given under CPU below.
+     - Run: the CPU of one run of each bench at each corner (table below)
+       and the CI wall time in the README.
+   * - C6
+     - The drawn ith_dac extracts as 26,111 devices and is not the
+       schematic's circuit.
+     - serious
+     - None yet. The meshed drawing of ith_dac is the next piece of work
+       after the fast_hot margins.
+     - Not built yet. Its LVS and extraction stand in signoff/pending.
 
 Block runs
 ----------

@@ -539,3 +539,121 @@ three of the five stopped runs, and the mismatch figures of the trim row
 above come from the bench without it. The function and legal benches drive
 the same logic without breakpoints; they pass at every corner in CI, without
 mismatch, and were not rerun.
+
+
+27. DC sweeps stopping short of the fold at slow_cold
+-----------------------------------------------------
+
+The first DC sweeps of the whole channel at mid code ran at the bench's
+reltol of 1e-4. At slow_cold a sweep in 5 pA steps from the settled state at
+zero input stopped at 2.605 nA with n0 at 42 mV, after 12 Newton iterations a
+point, where the fold lies near 3.35 nA. With itl2 raised to 300 it stopped
+at 3.18 nA. A sweep with 1 pA steps and one with the coarse part of 50 pA
+steps stopped near 2.8 nA. Points converged again and again only to stop
+at the next one, so the cause is the tolerance and not the step. The nodes
+between off devices of the long stacks carry femtoamps, and at reltol 1e-4
+they do not settle between iterations. At reltol 1e-3 the same sweep ran to
+3.35 nA in 2.4 iterations a point, with n0 at 0.36 V where it stopped, and
+abstol of 1e-13 or 1e-14 changed nothing (lone runs in a scratch folder,
+extracted dh_core, no mismatch, before trim). Every DC sweep of the fold
+benches now runs at reltol 1e-3, set by the sweep session, while the
+settling transient keeps 1e-4. At tt the two tolerances place the up fold
+within one 5 pA step of each other.
+
+Two other cures were run and not taken. A shunt of 10 fA/V on every node
+(rshunt 1e14) moved the tt folds by less than one step but did not carry
+the slow_cold sweep past 2.9 nA, and at reltol 1e-4 the sweep at tt stopped
+one step before the point that reltol 1e-3 reached.
+
+
+28. Two DC states of the channel at zero input
+----------------------------------------------
+
+Two DC sweeps of the channel at tt from the same settled state read the up
+fold at 3.2175 nA and at 3.1375 nA. The second had its first point solved
+by source stepping, and at its next point the bias moved to another
+solution: ith_i 1.07 mV lower, vr 3.8 mV lower and the supply current
+0.1 nA lower, where the first stayed on the transient's state.
+A dump of every node at that point showed the difference at nodes between
+off devices: the internal nodes of the 4-high PMOS stacks of the switch
+drivers on vr sat at 0.16 V against 0.92 V, and those of M6 at 0.02 to
+0.08 V against 0.13 to 0.19 V. These nodes carry femtoamps of leakage and
+gate current, so Newton accepts either voltage, and the gate current that
+flows through the driver stacks into vr differs between them. The old
+agree bench's DC sweeps, which start from an operating point, read 3.1425 nA
+for the same reason.
+
+Fix: every fold starts from the settled state at the end of a transient
+from 0 V supplies, with a nodeset on every node and with gmin stepping,
+source stepping and the transient operating point off, so that no point of
+a sweep leaves that state. The trim search is a transient from 0 V supplies
+as well, so its decisions and the folds that judge them see the same state.
+Open: the state that a part reaches after seconds at zero input is set by
+these femtoamp currents and is not simulated, and the 2.5% between the two
+readings is not yet taken out of the circuit.
+
+
+29. A code change by DC continuation stops at the pin buffers
+-------------------------------------------------------------
+
+The dnl bench needs the settled state at four codes. A DC sweep of the pin
+sources from code 15 to code 31 at zero input, each point from the one
+before, stopped at 0.65 V on the buffer inputs with 50 mV steps and again
+with 5 mV steps, where the kit buffers and the switch drivers on vr turn
+over (tt, lone runs). The codes now change inside the settling transient,
+4 ms apart, and a state is written at the end of each. The folds at codes 15
+and 16 read from such a transient fall in the same 5 pA steps as those from
+a transient at that code alone (tt, lone runs).
+
+
+30. A fold record refused for a rounded step
+--------------------------------------------
+
+Ten of 30 mismatch samples of the first hyst bench on folds gave no figure
+at tt. The fold reader found the two points about the down fold 5 pA plus
+a few parts in a million apart, more than its 5 pA step, because the bench
+wrote the record's currents with 9 significant digits. The bench now writes
+them with 16, and the reader's tolerance of one part in a million is kept.
+The other 20 samples gave an untrimmed spread of 4.08% (sigma over mean)
+and a width of 1.950 nA at a sigma of 0.137 nA (signoff sim of the hyst
+bench, extracted dh_core, before trim).
+
+
+31. A pause of the trim transient stopping the next fall of the cell
+-------------------------------------------------------------------
+
+The trim bench pauses its transient (ngspice's stop and resume) to write
+the states of the codes whose folds it reads. A pause in the middle of an
+apply phase of the search, to take the high state of a trial, stopped the
+run with 'timestep too small' on node iref at 13.06 ms, just after the
+apply phase ended and the cell began to fall, at fast_hot, and a pause
+20 us before that edge did the same. A high phase added after the search
+stopped the same way where the cell fell after the input returned to zero
+(49.999 ms, fast_hot). The settling transient of the fold benches met the
+same at reltol 1e-3, where the cell fell 0.27 ms after the pause that wrote
+the high state (dnl bench, tt). Rising flips after a pause and code changes
+with the cell low passed. The settling transient now raises the input only
+after the last code, so that no fall follows a pause. The transient now pauses only after the search, and only
+to hold codes at zero input. The high state that the landing past the up
+fold needs is solved by DC at 6 nA instead, from the low state's nodesets,
+where the cell has its high state alone: source stepping at reltol 1e-3,
+then with gmin stepping, then at reltol 1e-4. Source stepping at 1e-4 alone
+failed at tt (code 20) and slow_cold (code 18) and passed at fast_hot (lone
+runs of the trim bench, extracted dh_core, no mismatch).
+
+
+32. CPU of the trim search
+--------------------------
+
+With an analog breakpoint at every clock edge and 1 ns after it (item 26),
+the search transient alone took 753 s of CPU at tt, 1336 s at slow_cold and
+585 s at fast_hot, with 22,615, 38,214 and 18,131 time points. The clock
+edges set 672 breakpoints in the 42 ms, each followed by a run of short
+steps, and trtol stood at 1 although the deck asked for more, because
+ngspice sets trtol to 1 when an XSPICE model is in the circuit unless the
+variable xtrtol is set. One breakpoint for every clock period, half a
+period after the rising edge, with xtrtol and trtol at 7, took 314, 643 and
+235 s and landed on the same codes (20, 18 and 27), with no message that
+ngspice fell behind the logic (scratch decks of the search alone, extracted
+dh_core, no mismatch). trtol 7 with the old breakpoints took 446, 822 and
+380 s, and the breakpoints alone without trtol 7 took 523, 1134 and 444 s.

@@ -32,7 +32,7 @@ def hysteresis(run):
             axes.plot(sweep.current * NA_PER_AMP, sweep.out / vdd, style, color=colour, label=label)
     axes.set_xlabel("input current (nA)")
     axes.set_ylabel("out / vdd")
-    axes.set_title("Hysteresis at mid code, extracted dh_core, before trim", fontsize=9)
+    axes.set_title("DC folds at mid code, extracted dh_core, before trim", fontsize=9)
     axes.legend(fontsize=6)
     axes.grid(alpha=0.3)
     figure.tight_layout()

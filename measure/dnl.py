@@ -1,30 +1,21 @@
 # ---------------------------------------------------------------------------
-# dnl.py   Ithresh MSB step error from the dnl bench ramps
+# dnl.py   Ithresh MSB step error from DC folds
 # ---------------------------------------------------------------------------
 
-import argparse
 import os
 import sys
 from pathlib import Path
 from typing import NamedTuple
 
-import numpy as np
+from measure.folds import Parser, UsageError, fold
+from measure.thresholds import SweepError
 
-from measure.thresholds import NA_PER_AMP, SweepError, read_sweep, upward_threshold
-
-# The bench writes the slow part of one up ramp for each code, named as
-# below, from its knee to its top. An edge less than 0.8 nA above the knee
-# still carries lag from the fast part, and one between saved points far
-# apart still interpolates to a plausible value, so both are refused. The
-# time step shrinks toward a flip, so at 0.25 nA/ms the saved points lie
-# under 1.2 pA apart over the last 10 pA below the edge at tt, slow_cold and
-# fast_hot, and 3.4 pA apart over the last 25 pA.
-CODES       = (0, 15, 16, 31)
-FILE        = "dnl_code{code}.dat"
-APPROACH_PA = 800.0
-NEAR_PA     = 10.0
-MAX_STEP_PA = 2.5
-PA_PER_AMP  = 1e12
+# The bench writes one up record a code, named as below, in the layout that
+# measure.folds reads. Every record closes on the fold in fine steps of at
+# most STEP_NA.
+CODES   = (0, 15, 16, 31)
+FILE    = "dnl_code{code}.dat"
+STEP_NA = 0.001
 
 
 class Linearity(NamedTuple):
@@ -51,38 +42,19 @@ class Linearity(NamedTuple):
 
 
 # ---------------------------------------------------------------------------
-# Sweeps
+# Records
 # ---------------------------------------------------------------------------
 
-def sweep_path(folder, code):
+def record_path(folder, code):
     return Path(folder) / FILE.format(code=code)
 
 
-def edge(path, vdd):
-    sweep = read_sweep(path)
-    ith_na = upward_threshold(sweep, vdd)
-
-    current_pa = sweep.current * PA_PER_AMP
-    edge_pa = ith_na * PA_PER_AMP / NA_PER_AMP
-    approach_pa = edge_pa - current_pa[0]
-    if approach_pa < APPROACH_PA:
-        raise SweepError(f"{path}: the sweep starts {approach_pa:.1f} pA below the edge, "
-                         f"less than {APPROACH_PA:g} pA")
-
-    near = int(np.flatnonzero(current_pa <= edge_pa - NEAR_PA)[-1])
-    first_high = int(np.argmax(sweep.out > vdd / 2))
-    step_pa = np.diff(current_pa[near:first_high + 1]).max()
-    if step_pa > MAX_STEP_PA:
-        raise SweepError(f"{path}: the sweep steps by {step_pa:.1f} pA at the edge, "
-                         f"more than {MAX_STEP_PA:g} pA")
-    return ith_na
-
-
-def linearity(folder, vdd):
+def linearity(folder, vdd, step_na=STEP_NA):
     if not Path(folder).is_dir():
         raise SweepError(f"{folder}: no such folder")
 
-    result = Linearity(*(edge(sweep_path(folder, code), vdd) for code in CODES))
+    result = Linearity(*(fold(record_path(folder, code), vdd, True, step_na)
+                         for code in CODES))
     if result.step_lsb_na <= 0:
         raise SweepError(f"{folder}: Ith,high at code 31 ({result.ith_code31_na:.4f} nA) "
                          f"is not above code 0 ({result.ith_code0_na:.4f} nA)")
@@ -108,18 +80,20 @@ def supply(text):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(
+    parser = Parser(
         prog="python3 -m measure.dnl",
         description="Ith,high in nA at Ithresh codes 0, 15, 16 and 31, the average "
                     "step and the MSB step error in average steps, from the "
-                    "dnl_code*.dat ramps in FOLDER.")
+                    "dnl_code*.dat fold records in FOLDER.")
     parser.add_argument("folder", metavar="FOLDER")
     parser.add_argument("--vdd", help="supply in V, by default $SIGNOFF_VDD")
-    args = parser.parse_args(argv)
+    parser.add_argument("--step", type=float, default=STEP_NA,
+                        help=f"largest fine step of the records in nA, by default {STEP_NA:g}")
 
     try:
-        result = linearity(args.folder, supply(args.vdd))
-    except ValueError as error:
+        args = parser.parse_args(argv)
+        result = linearity(args.folder, supply(args.vdd), args.step)
+    except (UsageError, ValueError) as error:
         print(f"dnl: {error}", file=sys.stderr)
         return 1
 

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-import trim  # noqa: E402
+import folds  # noqa: E402
 from measure.thresholds import SweepError  # noqa: E402
 from model import blocks, channel  # noqa: E402
 from model.channel import MID_CODE, Channel, ModelError  # noqa: E402
@@ -74,21 +74,14 @@ def noise_figures(folder, header, netlist, fold, sensor):
 # Transistors
 # ---------------------------------------------------------------------------
 
-# The whole channel runs the trim bench's deck with the pins held by the
-# bench, and its slow windowed ramp is centred on the model's Ith,high.
-def transistors(folder, vdd, centre):
+# The whole channel at mid code, Ith,high as the DC fold of the cell
+def transistors(folder, vdd):
     folder.mkdir(exist_ok=True)
-    text = trim.deck(drift=False)
-    title = "model: whole channel untrimmed at mid code, Ith,high from a slow ramp"
-    session = trim.Session(folder, title + text[text.index("\n"):])
-    try:
-        session.run(f"save {trim.SAVED}", "set numdgt=15")
-        value, _ = trim.ramp_at(session, folder, "channel_up.dat", MID_CODE, vdd, centre)
-        session.close()
-    except BaseException:
-        if session.process.poll() is None:
-            session.stop()
-        raise
+    code, width = MID_CODE, folds.WIDTH_CODE
+    lows, high, _ = folds.settle(folder, os.environ, vdd, width, (code,))
+    with folds.Channel(folder, os.environ, vdd, width, code, lows[code], high, lows[code]) as channel:
+        value, _ = channel.up()
+        channel.close()
     return value * 1e-9
 
 
@@ -141,7 +134,7 @@ def main():
         write_curve(folder / "model_curve.dat", model)
         figures.update(noise_figures(folder, header, netlist, fold, ith_high))
 
-        measured = transistors(folder / "channel", vdd, ith_high)
+        measured = transistors(folder / "channel", vdd)
         figures["ith_high_transistors_na"] = measured * 1e9
         figures["ith_high_error_pct"] = abs(ith_high - measured) / measured * 100
     except (ModelError, RuntimeError, SweepError, OSError) as error:

@@ -2,147 +2,106 @@
 # test_dnl.py   tests of the Ithresh MSB step measurement
 # ---------------------------------------------------------------------------
 
+import importlib.util
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 from measure import dnl
 from measure.dnl import linearity
+from measure.folds import FoldGap, NoFold
 from measure.thresholds import SweepError
 
+CASES = Path(__file__).resolve().parent / "cases"
+DNL = CASES / "dnl"
 CODES = (0, 15, 16, 31)
 
-# Edges in nA for codes 0, 15, 16 and 31, and the answers typed in by hand.
-# Case a has a small negative MSB error, case b a large positive one.
-EDGES = {
-    #      vdd     code 0   code 15  code 16  code 31   (V, nA)
-    "a": (1.20,    2.3312,  3.1868,  3.2391,  4.0977),
-    "b": (1.08,    2.1143,  3.0126,  3.1517,  4.0088),
-}
+# Typed in again rather than imported from make_dnl_cases.py, so that a slip
+# in the generator cannot move the answer along with the data. Set a has an
+# MSB step of 1.3 average steps, set b one of 0.75.
 KNOWN = {
-    #      step_lsb_na   msb_step_lsb
-    "a": (0.0569839,     -0.0821964),
-    "b": (0.0611129,      1.2761151),
+    #      vdd     code 0   code 15  code 16   code 31   step     msb      (V, nA, LSB)
+    "a": (1.20,    2.3312,  3.2222,  3.30033,  4.1943,   0.0601,  0.30),
+    "b": (1.08,    2.1142,  3.0443,  3.0902,   4.0114,   0.0612, -0.25),
 }
+
+# The records are exact under linear interpolation, so only rounding is
+# allowed for. Codes 15 and 16 swapped in set a read -2.3 LSB, and a factor
+# of 2 in the average step reads -0.35 LSB.
 TOLERANCE = 1e-6
-
-# ---------------------------------------------------------------------------
-# Synthetic sweeps
-# ---------------------------------------------------------------------------
-
-# As the bench writes them: the slow part of the ramp from 1 nA below the
-# edge, in steps of 12.5 pA (50 us at 0.25 nA/ms) up to 50.3 pA below the
-# edge, then in fine steps, as the time step shrinks toward the flip. Out is
-# a linear ramp centred on the edge, three fine steps wide, with rails
-# symmetric about vdd/2, so linear interpolation at vdd/2 returns the edge
-# exactly.
-START  = 1.0
-COARSE = 0.0125
-FINE   = 0.002
-BELOW  = 0.0503
-ABOVE  = 0.0801
-RAMP   = 0.006
-RAIL   = 0.004
-
-
-def grid(edge, below=BELOW, above=ABOVE, start=START):
-    knee = edge - below
-    steps = int(np.ceil((start - below) / COARSE))
-    points = int(np.ceil((below + above) / FINE))
-    approach = np.linspace(edge - start, knee, steps + 1)
-    window = knee + FINE * np.arange(1, points + 1)
-    return np.concatenate([approach, window])
-
-
-def ramp(current, edge, vdd):
-    fraction = np.clip((current - edge) / RAMP + 0.5, 0.0, 1.0)
-    return RAIL + (vdd - 2 * RAIL) * fraction
-
-
-# ngspice prints every value as "% .8e" followed by one space, and the scale
-# (the sweep index here) is repeated before each vector.
-def sweep_text(current_na, out):
-    lines = []
-    for index, (current, value) in enumerate(zip(current_na * 1e-9, out)):
-        lines.append("".join(f"{field: .8e} " for field in (index, current, index, value)) + "\n")
-    return "".join(lines)
-
-
-def write_sweep(folder, code, edge, vdd, **window):
-    current = grid(edge, **window)
-    path = folder / f"dnl_code{code}.dat"
-    path.write_text(sweep_text(current, ramp(current, edge, vdd)))
-    return path
-
-
-def write_case(folder, label, order=CODES):
-    vdd, *edges = EDGES[label]
-    for code, edge in zip(order, edges):
-        write_sweep(folder, code, edge, vdd)
-    return vdd
 
 
 def near(value):
     return pytest.approx(value, abs=TOLERANCE)
 
 
+# Copies a set into a fresh folder. Sources maps a code to the code whose
+# record it takes, and replace maps a code to a lone record in dnl/.
+def folder_of(tmp_path, label, sources=None, replace=None):
+    folder = tmp_path / label
+    folder.mkdir()
+    for code in CODES:
+        source = DNL / label / f"dnl_code{(sources or {}).get(code, code)}.dat"
+        shutil.copy(source, folder / f"dnl_code{code}.dat")
+    for code, name in (replace or {}).items():
+        shutil.copy(DNL / name, folder / f"dnl_code{code}.dat")
+    return folder
+
+
 # ---------------------------------------------------------------------------
 # Known answers
 # ---------------------------------------------------------------------------
 
-@pytest.mark.parametrize("label", sorted(EDGES))
-def test_known_edges(label, tmp_path):
-    vdd = write_case(tmp_path, label)
-    result = linearity(tmp_path, vdd)
-    assert tuple(result) == tuple(near(edge) for edge in EDGES[label][1:])
+@pytest.mark.parametrize("label", sorted(KNOWN))
+def test_known_thresholds(label):
+    vdd, *thresholds = KNOWN[label][:5]
+    result = linearity(DNL / label, vdd)
+    assert tuple(result) == tuple(near(value) for value in thresholds)
 
 
-@pytest.mark.parametrize("label", sorted(EDGES))
-def test_known_step_and_msb(label, tmp_path):
-    vdd = write_case(tmp_path, label)
-    result = linearity(tmp_path, vdd)
-    step, msb = KNOWN[label]
+@pytest.mark.parametrize("label", sorted(KNOWN))
+def test_known_step_and_msb(label):
+    vdd, step, msb = KNOWN[label][0], *KNOWN[label][5:]
+    result = linearity(DNL / label, vdd, 0.001)
     assert result.step_lsb_na == near(step)
     assert result.msb_step_lsb == near(msb)
 
 
-# A straight line has no MSB error, and an MSB step of twice the average
-# step is an error of exactly one step. A factor of 2 in the average step
-# moves both answers.
-@pytest.mark.parametrize("msb_na, expected", [(0.06, 0.0), (0.12, 1.0)],
-                         ids=["straight", "double_step"])
-def test_msb_scale(msb_na, expected, tmp_path):
-    edges = {0: 2.0, 15: 2.9, 16: 2.9 + msb_na, 31: 3.86}
-    for code, edge in edges.items():
-        write_sweep(tmp_path, code, edge, 1.2)
-    result = linearity(tmp_path, 1.2)
-    assert result.step_lsb_na == near(0.06)
-    assert result.msb_step_lsb == near(expected)
+def test_known_figures():
+    vdd, *values = KNOWN["b"]
+    figures = linearity(DNL / "b", vdd).figures()
+    assert list(figures) == ["ith_code0_na", "ith_code15_na", "ith_code16_na",
+                             "ith_code31_na", "step_lsb_na", "msb_step_lsb"]
+    assert list(figures.values()) == [near(value) for value in values]
 
 
 # ---------------------------------------------------------------------------
-# Files swapped between codes
+# Records swapped between codes
 # ---------------------------------------------------------------------------
 
 def test_swapped_msb_pair(tmp_path):
-    vdd = write_case(tmp_path, "a", order=(0, 16, 15, 31))
-    result = linearity(tmp_path, vdd)
-    assert result.ith_code15_na == near(3.2391)
-    assert result.ith_code16_na == near(3.1868)
-    assert result.step_lsb_na == near(0.0569839)
-    assert result.msb_step_lsb == near(-1.9178036)
+    folder = folder_of(tmp_path, "a", sources={15: 16, 16: 15})
+    result = linearity(folder, KNOWN["a"][0])
+    assert result.ith_code15_na == near(3.30033)
+    assert result.ith_code16_na == near(3.2222)
+    assert result.step_lsb_na == near(0.0601)
+    assert result.msb_step_lsb == near(-2.3)
 
 
-def test_swapped_ends(tmp_path):
-    vdd = write_case(tmp_path, "b", order=(31, 15, 16, 0))
-    with pytest.raises(SweepError, match=r"Ith,high at code 31 \(2\.1143 nA\) "
-                                         r"is not above code 0 \(4\.0088 nA\)"):
-        linearity(tmp_path, vdd)
+# A step of zero or less has no meaning as an LSB and would divide by zero.
+@pytest.mark.parametrize("sources, message", [
+    ({0: 31, 31: 0},  r"Ith,high at code 31 \(2\.3312 nA\) is not above code 0 \(4\.1943 nA\)"),
+    ({31: 0},         r"Ith,high at code 31 \(2\.3312 nA\) is not above code 0 \(2\.3312 nA\)"),
+], ids=["ends_swapped", "ends_equal"])
+def test_step_not_positive(sources, message, tmp_path):
+    folder = folder_of(tmp_path, "a", sources=sources)
+    with pytest.raises(SweepError, match=message):
+        linearity(folder, KNOWN["a"][0])
 
 
 # ---------------------------------------------------------------------------
@@ -150,11 +109,11 @@ def test_swapped_ends(tmp_path):
 # ---------------------------------------------------------------------------
 
 @pytest.mark.parametrize("code", CODES)
-def test_missing_file(code, tmp_path):
-    vdd = write_case(tmp_path, "a")
-    (tmp_path / f"dnl_code{code}.dat").unlink()
+def test_missing_record(code, tmp_path):
+    folder = folder_of(tmp_path, "a")
+    (folder / f"dnl_code{code}.dat").unlink()
     with pytest.raises(SweepError, match=rf"dnl_code{code}\.dat: cannot read file"):
-        linearity(tmp_path, vdd)
+        linearity(folder, KNOWN["a"][0])
 
 
 def test_missing_folder(tmp_path):
@@ -162,66 +121,45 @@ def test_missing_folder(tmp_path):
         linearity(tmp_path / "absent", 1.2)
 
 
-def test_garbled_file(tmp_path):
-    vdd = write_case(tmp_path, "a")
-    path = tmp_path / "dnl_code16.dat"
-    lines = path.read_text().splitlines(keepends=True)
-    lines[40] = lines[40].replace("e-09", "e-O9", 1)
-    path.write_text("".join(lines))
-    with pytest.raises(SweepError, match=r"dnl_code16\.dat: line 41 has a non-numeric field"):
-        linearity(tmp_path, vdd)
+def test_garbled_record(tmp_path):
+    folder = folder_of(tmp_path, "a", replace={16: "garbled.dat"})
+    with pytest.raises(SweepError, match=r"dnl_code16\.dat: line 26 has a non-numeric field: "
+                                         r"'3\.27500000e-O9 "):
+        linearity(folder, KNOWN["a"][0])
 
 
-def test_cut_file(tmp_path):
-    vdd = write_case(tmp_path, "a")
-    path = tmp_path / "dnl_code15.dat"
-    path.write_text(path.read_text()[:-7])
-    with pytest.raises(SweepError, match=r"dnl_code15\.dat: last row has no line end"):
-        linearity(tmp_path, vdd)
+def test_record_without_fold(tmp_path):
+    folder = folder_of(tmp_path, "a", replace={31: "no_fold.dat"})
+    with pytest.raises(NoFold, match=r"dnl_code31\.dat: no fold, out stays low to the last point"):
+        linearity(folder, KNOWN["a"][0])
 
 
-def test_window_above_edge(tmp_path):
-    vdd = write_case(tmp_path, "a")
-    write_sweep(tmp_path, 31, 4.0977, vdd, below=-0.02, above=0.1)
-    with pytest.raises(SweepError, match=r"dnl_code31\.dat: the sweep steps by [0-9.]+ pA "
-                                         r"at the edge, more than 2\.5 pA"):
-        linearity(tmp_path, vdd)
+# The records step by 1 pA at the fold, so a smaller step refuses them.
+def test_step_larger_than_given():
+    with pytest.raises(FoldGap, match=r"dnl_code0\.dat: the points about the fold lie 1 pA "
+                                      r"apart, more than the 0\.5 pA step"):
+        linearity(DNL / "a", KNOWN["a"][0], 0.0005)
 
 
-# The fine steps must reach 10 pA below the edge.
-@pytest.mark.parametrize("below, refused", [(0.0113, False), (0.0087, True)],
-                         ids=["fine_from_11pA", "fine_from_9pA"])
-def test_fine_steps_near_edge(below, refused, tmp_path):
-    vdd = write_case(tmp_path, "a")
-    write_sweep(tmp_path, 15, 3.1868, vdd, below=below)
-    if refused:
-        with pytest.raises(SweepError, match=r"dnl_code15\.dat: the sweep steps by 1[0-9.]+ pA "
-                                             r"at the edge, more than 2\.5 pA"):
-            linearity(tmp_path, vdd)
-    else:
-        assert linearity(tmp_path, vdd).ith_code15_na == near(3.1868)
-
-
-def test_edge_near_start(tmp_path):
-    vdd = write_case(tmp_path, "a")
-    write_sweep(tmp_path, 16, 3.2391, vdd, start=0.7)
-    with pytest.raises(SweepError, match=r"dnl_code16\.dat: the sweep starts 700\.0 pA below "
-                                         r"the edge, less than 800 pA"):
-        linearity(tmp_path, vdd)
-
-
-def test_window_below_edge(tmp_path):
-    vdd = write_case(tmp_path, "a")
-    write_sweep(tmp_path, 0, 2.3312, vdd, below=0.2, above=-0.1)
-    with pytest.raises(SweepError, match=r"dnl_code0\.dat: out never crosses 0\.6 V"):
-        linearity(tmp_path, vdd)
+# A record in 2 pA steps is refused at the default step and read at 2 pA.
+def test_default_step(tmp_path):
+    folder = folder_of(tmp_path, "a", replace={0: "wide_steps.dat"})
+    with pytest.raises(FoldGap, match=r"dnl_code0\.dat: the points about the fold lie 2 pA "
+                                      r"apart, more than the 1 pA step"):
+        linearity(folder, KNOWN["a"][0])
+    assert linearity(folder, KNOWN["a"][0], 0.002).ith_code0_na == near(2.3314)
 
 
 @pytest.mark.parametrize("vdd", [0.0, -1.2, float("nan")])
-def test_bad_vdd(vdd, tmp_path):
-    write_case(tmp_path, "a")
+def test_bad_vdd(vdd):
     with pytest.raises(ValueError, match=r"vdd must be a positive voltage"):
-        linearity(tmp_path, vdd)
+        linearity(DNL / "a", vdd)
+
+
+@pytest.mark.parametrize("step_na", [0.0, -0.001, float("inf")])
+def test_bad_step(step_na):
+    with pytest.raises(ValueError, match=r"step must be a positive current"):
+        linearity(DNL / "a", KNOWN["a"][0], step_na)
 
 
 # ---------------------------------------------------------------------------
@@ -229,78 +167,120 @@ def test_bad_vdd(vdd, tmp_path):
 # ---------------------------------------------------------------------------
 
 def expected_output(label):
-    _, low, below, above, high = EDGES[label]
-    step, msb = KNOWN[label]
-    return (f"ith_code0_na = {low:.4f}\nith_code15_na = {below:.4f}\n"
-            f"ith_code16_na = {above:.4f}\nith_code31_na = {high:.4f}\n"
+    _, code0, code15, code16, code31, step, msb = KNOWN[label]
+    return (f"ith_code0_na = {code0:.4f}\nith_code15_na = {code15:.4f}\n"
+            f"ith_code16_na = {code16:.4f}\nith_code31_na = {code31:.4f}\n"
             f"step_lsb_na = {step:.5f}\nmsb_step_lsb = {msb:.4f}\n")
 
 
-@pytest.mark.parametrize("label", sorted(EDGES))
-def test_main(label, tmp_path, capsys, monkeypatch):
+def check_error(code, output, message):
+    assert code == 1
+    assert output.out == ""
+    assert output.err.startswith("dnl: ")
+    assert len(output.err.splitlines()) == 1
+    assert re.search(message, output.err)
+
+
+@pytest.mark.parametrize("step", [[], ["--step", "0.001"]], ids=["default_step", "step_given"])
+@pytest.mark.parametrize("label", sorted(KNOWN))
+def test_main(label, step, capsys, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
-    vdd = write_case(tmp_path, label)
-    assert dnl.main([str(tmp_path), "--vdd", str(vdd)]) == 0
+    assert dnl.main([str(DNL / label), "--vdd", str(KNOWN[label][0]), *step]) == 0
     output = capsys.readouterr()
     assert output.out == expected_output(label)
     assert output.err == ""
 
 
-def test_main_supply_from_environment(tmp_path, capsys, monkeypatch):
-    vdd = write_case(tmp_path, "b")
-    monkeypatch.setenv("SIGNOFF_VDD", str(vdd))
-    assert dnl.main([str(tmp_path)]) == 0
+def test_main_supply_from_environment(capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(KNOWN["b"][0]))
+    assert dnl.main([str(DNL / "b")]) == 0
     assert capsys.readouterr().out == expected_output("b")
 
 
 @pytest.mark.parametrize("argv, environment, message", [
-    ([],                    None,    r"dnl: no supply given: pass --vdd or set SIGNOFF_VDD"),
-    (["--vdd", "high"],     None,    r"dnl: supply 'high' is not a number"),
-    ([],                    "1,2",   r"dnl: supply '1,2' is not a number"),
-], ids=["no_supply", "vdd_not_number", "environment_not_number"])
-def test_main_bad_supply(argv, environment, message, tmp_path, capsys, monkeypatch):
-    write_case(tmp_path, "a")
+    ([],                     None,   r"dnl: no supply given: pass --vdd or set SIGNOFF_VDD"),
+    (["--vdd", "high"],      None,   r"dnl: supply 'high' is not a number"),
+    ([],                     "1,2",  r"dnl: supply '1,2' is not a number"),
+    (["--step", "fine"],     "1.2",  r"dnl: argument --step: invalid float value: 'fine'"),
+    (["--step", "0"],        "1.2",  r"dnl: step must be a positive current, got 0\.0"),
+    (["--step", "0.0005"],   "1.2",  r"dnl: \S+dnl_code0\.dat: the points about the fold lie 1 pA "
+                                     r"apart, more than the 0\.5 pA step"),
+    (["--depth", "2"],       "1.2",  r"dnl: unrecognized arguments: --depth 2"),
+], ids=["no_supply", "vdd_not_number", "environment_not_number", "step_not_number",
+        "step_zero", "step_too_small", "unknown_option"])
+def test_main_bad_arguments(argv, environment, message, capsys, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     if environment is not None:
         monkeypatch.setenv("SIGNOFF_VDD", environment)
-    assert dnl.main([str(tmp_path), *argv]) == 1
+    assert dnl.main([str(DNL / "a"), *argv]) == 1
     output = capsys.readouterr()
     assert output.out == ""
     assert re.fullmatch(message + "\n", output.err)
 
 
-def test_main_missing_file(tmp_path, capsys):
-    vdd = write_case(tmp_path, "a")
-    (tmp_path / "dnl_code15.dat").unlink()
-    assert dnl.main([str(tmp_path), "--vdd", str(vdd)]) == 1
-    output = capsys.readouterr()
-    assert output.out == ""
-    assert output.err.startswith("dnl: ")
-    assert "dnl_code15.dat: cannot read file" in output.err
-    assert len(output.err.splitlines()) == 1
+@pytest.mark.parametrize("replace, message", [
+    ({15: "garbled.dat"},     r"dnl_code15\.dat: line 26 has a non-numeric field"),
+    ({31: "no_fold.dat"},     r"dnl_code31\.dat: no fold, out stays low"),
+    ({0: "wide_steps.dat"},   r"dnl_code0\.dat: the points about the fold lie 2 pA apart, "
+                              r"more than the 1 pA step"),
+], ids=["garbled", "no_fold", "wide_steps"])
+def test_main_bad_record(replace, message, tmp_path, capsys):
+    folder = folder_of(tmp_path, "a", replace=replace)
+    code = dnl.main([str(folder), "--vdd", "1.2"])
+    check_error(code, capsys.readouterr(), message)
+
+
+def test_main_missing_record(tmp_path, capsys):
+    folder = folder_of(tmp_path, "a")
+    (folder / "dnl_code15.dat").unlink()
+    code = dnl.main([str(folder), "--vdd", "1.2"])
+    check_error(code, capsys.readouterr(), r"dnl_code15\.dat: cannot read file")
 
 
 # Runs the module as the sign-off post does, from the package imported here.
-def run_module(folder, vdd):
+def run_module(folder, vdd, *arguments):
     root = Path(dnl.__file__).resolve().parent.parent
     environment = dict(os.environ, PYTHONPATH=str(root), PYTHONDONTWRITEBYTECODE="1",
                        OPENBLAS_NUM_THREADS="1", SIGNOFF_VDD=str(vdd))
-    return subprocess.run([sys.executable, "-m", "measure.dnl", str(folder)],
+    return subprocess.run([sys.executable, "-m", "measure.dnl", str(folder), *arguments],
                           cwd=root, env=environment, capture_output=True, text=True,
                           timeout=60)
 
 
-def test_module(tmp_path):
-    vdd = write_case(tmp_path, "a")
-    result = run_module(tmp_path, vdd)
+def test_module():
+    result = run_module(DNL / "a", KNOWN["a"][0])
     assert (result.returncode, result.stderr) == (0, "")
     assert result.stdout == expected_output("a")
 
 
-def test_module_missing_file(tmp_path):
-    vdd = write_case(tmp_path, "a")
-    (tmp_path / "dnl_code31.dat").unlink()
-    result = run_module(tmp_path, vdd)
+def test_module_step():
+    result = run_module(DNL / "b", KNOWN["b"][0], "--step", "0.001")
+    assert (result.returncode, result.stderr) == (0, "")
+    assert result.stdout == expected_output("b")
+
+
+def test_module_missing_record(tmp_path):
+    folder = folder_of(tmp_path, "a")
+    (folder / "dnl_code31.dat").unlink()
+    result = run_module(folder, KNOWN["a"][0])
     assert result.returncode == 1
     assert result.stdout == ""
+    assert result.stderr.startswith("dnl: ")
     assert "dnl_code31.dat: cannot read file" in result.stderr
+
+
+# ---------------------------------------------------------------------------
+# Generated cases
+# ---------------------------------------------------------------------------
+
+def test_cases_match_generator(tmp_path):
+    spec = importlib.util.spec_from_file_location("make_dnl_cases", CASES / "make_dnl_cases.py")
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+    generator.write_all(tmp_path)
+
+    written = sorted(str(path.relative_to(tmp_path)) for path in tmp_path.rglob("*.dat"))
+    committed = sorted(str(path.relative_to(DNL)) for path in DNL.rglob("*.dat"))
+    assert written == committed
+    for name in written:
+        assert (tmp_path / name).read_bytes() == (DNL / name).read_bytes(), name

@@ -35,40 +35,73 @@ CATCHERS = {
                             "test_upward_threshold_known[b]"],
 }
 
+FOLD_CATCHERS = {
+    #  patch                  tests that must fail
+    "gap_unchecked":       ["test_bad_record[fold_gap.dat]",
+                            "test_bad_record_in_pair[fold_gap.dat-down_first]"],
+    "approach_unchecked":  ["test_bad_record[fold_coarse.dat]", "test_fine_approach_short"],
+    "count_unchecked":     ["test_bad_record[fold_two_folds.dat]"],
+    "read_late":           ["test_fold_known", "test_folds_known"],
+    "direction_unchecked": ["test_bad_record[fold_wrong_direction.dat]", "test_wrong_direction"],
+    "factor_two":          ["test_fold_known", "test_folds_known"],
+    "band_unchecked":      ["test_bad_record[fold_in_band.dat]"],
+    "start_unchecked":     ["test_bad_record[fold_wrong_start.dat]",
+                            "test_wrong_direction_in_pair"],
+    "swapped_thresholds":  ["test_folds_known[a-up_first]",
+                            "test_folds_known[b-down_first]"],
+    "order_assumed":       ["test_folds_known[a-down_first]", "test_orders_agree"],
+    "fixed_level":         ["test_fold_known[b-up]", "test_fold_known[b-down]"],
+}
 
-def patch_files():
-    return sorted(FAULTS.glob("measure_*.patch"))
+# Fold bugs that the tests do not catch yet, each with the reason. These run
+# as expected failures, so that one caught later must move to FOLD_CATCHERS.
+FOLD_MISSED = {
+    #  patch                  reason
+}
+
+
+def patch_files(prefix="measure_"):
+    return sorted(FAULTS.glob(f"{prefix}*.patch"))
 
 
 def fault_name(path):
-    return path.stem.removeprefix("measure_")
+    return path.stem.split("_", 1)[1]
+
+
+def fold_cases():
+    cases = []
+    for path in patch_files("fold_"):
+        reason = FOLD_MISSED.get(fault_name(path))
+        marks = pytest.mark.xfail(reason=reason, strict=True) if reason else ()
+        cases.append(pytest.param(path, id=fault_name(path), marks=marks))
+    return cases
 
 
 # ---------------------------------------------------------------------------
 # Copy and run
 # ---------------------------------------------------------------------------
 
-def make_copy(folder):
+def make_copy(folder, tests="test_thresholds.py"):
     skip = shutil.ignore_patterns("__pycache__", "*.pyc")
     shutil.copytree(ROOT / "measure", folder / "measure", ignore=skip)
     shutil.copytree(ROOT / "tests" / "cases", folder / "tests" / "cases", ignore=skip)
-    shutil.copy2(ROOT / "tests" / "test_thresholds.py", folder / "tests")
+    shutil.copy2(ROOT / "tests" / tests, folder / "tests")
     return folder
 
 
 # The copy is run from its own folder with only itself on PYTHONPATH, so the
 # product package cannot be imported by mistake. PYTEST_ variables of this
 # session are dropped because they would change the inner run.
-def run_tests(folder):
+def run_tests(folder, tests="test_thresholds.py"):
     environment = {key: value for key, value in os.environ.items()
                    if not key.startswith("PYTEST_")}
     environment.update(PYTHONPATH=str(folder), PYTHONDONTWRITEBYTECODE="1",
                        OPENBLAS_NUM_THREADS="1", OMP_NUM_THREADS="1")
     result = subprocess.run(
         [sys.executable, "-m", "pytest", "-q", "-rf", "-p", "no:cacheprovider",
-         "--rootdir", str(folder), "tests/test_thresholds.py"],
+         "--rootdir", str(folder), f"tests/{tests}"],
         cwd=folder, env=environment, capture_output=True, text=True, timeout=120)
-    failed = re.findall(r"^FAILED tests/test_thresholds\.py::(\S+)", result.stdout, re.M)
+    failed = re.findall(rf"^FAILED tests/{re.escape(tests)}::(\S+)", result.stdout, re.M)
     return result, failed
 
 
@@ -76,6 +109,26 @@ def caught_by(catcher, failed):
     if "[" in catcher:
         return catcher in failed
     return any(test.split("[")[0] == catcher for test in failed)
+
+
+def check_caught(path, folder, module, tests, catchers):
+    target = folder / "measure" / module
+    original = target.read_bytes()
+
+    applied = subprocess.run(
+        ["patch", "-p1", "--batch", "--forward", "--fuzz=0", "--no-backup-if-mismatch",
+         "-i", str(path)],
+        cwd=folder, capture_output=True, text=True, timeout=60)
+    assert applied.returncode == 0, f"{path.name} does not apply:\n{applied.stdout}{applied.stderr}"
+    assert target.read_bytes() != original, f"{path.name} left {module} unchanged"
+
+    # Exit code 1 means tests ran and failed. Any other code (usage error,
+    # collection error, crash) does not show that the bug was caught.
+    result, failed = run_tests(folder, tests)
+    assert result.returncode == 1, result.stdout + result.stderr
+    assert failed, result.stdout
+    missed = [catcher for catcher in catchers if not caught_by(catcher, failed)]
+    assert not missed, f"{path.name} passed {missed}"
 
 
 # ---------------------------------------------------------------------------
@@ -102,22 +155,36 @@ def test_clean_copy_passes(tmp_path):
 
 @pytest.mark.parametrize("path", patch_files(), ids=fault_name)
 def test_fault_caught(path, tmp_path):
-    folder = make_copy(tmp_path)
-    target = folder / "measure" / "thresholds.py"
-    original = target.read_bytes()
+    check_caught(path, make_copy(tmp_path), "thresholds.py", "test_thresholds.py",
+                 CATCHERS[fault_name(path)])
 
-    applied = subprocess.run(
-        ["patch", "-p1", "--batch", "--forward", "--fuzz=0", "--no-backup-if-mismatch",
-         "-i", str(path)],
-        cwd=folder, capture_output=True, text=True, timeout=60)
-    assert applied.returncode == 0, f"{path.name} does not apply:\n{applied.stdout}{applied.stderr}"
-    assert target.read_bytes() != original, f"{path.name} left thresholds.py unchanged"
 
-    # Exit code 1 means tests ran and failed. Any other code (usage error,
-    # collection error, crash) does not show that the bug was caught.
-    result, failed = run_tests(folder)
-    assert result.returncode == 1, result.stdout + result.stderr
-    assert failed, result.stdout
-    missed = [catcher for catcher in CATCHERS[fault_name(path)]
-              if not caught_by(catcher, failed)]
-    assert not missed, f"{path.name} passed {missed}"
+# ---------------------------------------------------------------------------
+# Fold tests
+# ---------------------------------------------------------------------------
+
+def test_fold_faults_listed():
+    names = sorted(fault_name(path) for path in patch_files("fold_"))
+    assert names, f"no fold_*.patch in {FAULTS}"
+    assert not set(FOLD_CATCHERS) & set(FOLD_MISSED)
+    assert names == sorted([*FOLD_CATCHERS, *FOLD_MISSED])
+
+
+@pytest.mark.parametrize("path", patch_files("fold_"), ids=fault_name)
+def test_fold_fault_header(path):
+    first = path.read_text().splitlines()[0]
+    assert first.startswith(HEADER), f"{path.name} begins {first!r}"
+
+
+def test_fold_clean_copy_passes(tmp_path):
+    result, failed = run_tests(make_copy(tmp_path, "test_folds.py"), "test_folds.py")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert re.search(r"^\d+ passed in ", result.stdout.splitlines()[-1])
+    assert not failed
+
+
+@pytest.mark.parametrize("path", fold_cases())
+def test_fold_fault_caught(path, tmp_path):
+    check_caught(path, make_copy(tmp_path, "test_folds.py"), "folds.py", "test_folds.py",
+                 FOLD_CATCHERS.get(fault_name(path), []))
+

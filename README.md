@@ -132,8 +132,9 @@ every corner and crossing. Their figures, and the open findings, are in
 
 ## 3 Commands
 
-    make            # netlists and logic library, then the function bench at tt
+    make            # netlists and logic library, then the hysteresis at tt from DC folds
     make check      # everything from source, the tests, sign-off, the pending list
+    make fold-check # the cell held two steps either side of its fold, three corners
     make units      # block runs of the current sources at the three corners
     make crossings  # the same at ss 0 C 1.08 V, ff 70 C 1.08 V and ss 70 C 1.32 V
     make unit-mc    # 30-sample Monte Carlo of one ith_dac unit stack at tt
