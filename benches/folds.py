@@ -483,15 +483,17 @@ class Channel:
         return names[-1]
 
     def sweep(self, start, coarse, knee, fine, points):
-        """Input from start by coarse steps for knee points, then by fine steps (nA)."""
+        """Input from start by coarse steps for knee points, then by fine steps (nA).
+        The sources take 17 digits, every digit of a double, so that each
+        point lies on its nominal step (doc/failures.rst, item 30)."""
         self.passes += 1
         name = f"{self.name}_pass{self.passes}.dat"
         before = self.plot()
         lines = self.session.run(
-            f"alter vbase dc = {start:.9g}",
-            f"alter vcoarse dc = {coarse:.9g}",
+            f"alter vbase dc = {start:.17g}",
+            f"alter vcoarse dc = {coarse:.17g}",
             f"alter vknee dc = {knee}",
-            f"alter vfine dc = {fine:.9g}",
+            f"alter vfine dc = {fine:.17g}",
             f"dc vx 0 {points} 1",
             sweep=True)
         written = self.session.run(f"wrdata {name} " + " ".join(COLUMNS + self.probes), empty=True)

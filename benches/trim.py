@@ -29,13 +29,30 @@ MORE_CODES  = 4
 # each further code CHANGE after it is set. The transient pauses only after
 # the search and never before a flip of the cell: a pause during the search
 # stopped the run with 'timestep too small' at the next fall of the cell
-# (doc/failures.rst, item 31).
+# (doc/failures.rst, item 31). At zero input the cell has its low state
+# alone, so a state taken before it has fully settled still leads DC to
+# that state; it serves only as the nodesets of the sweep.
 CLOCK       = 1 / 4096
 SEARCH_END  = 42e-3
-HOLD        = 3e-3
+HOLD        = 1e-3
+CHANGE      = 2e-3
 
-# The search runs at trtol 7 (item 32), but a code change after it stopped
-# with 'timestep too small' at tt there, so trtol returns to 1 for the rest.
+# Step settings of the search, tried in turn where the one before stops with
+# 'timestep too small': breakpoints (BREAKPOINTS), trtol and reltol. The
+# first is the fastest (item 32). In the first whole CI run on it the
+# search stopped in 6 of the 10 mismatch samples at slow_cold and in its
+# drift run, and in 2 of the 10 at fast_hot, at a logic edge or at the fall
+# of the cell after the supply ramp. A breakpoint at every edge and 1 ns
+# after it finished the five slow_cold samples and the drift run that had
+# stopped at an edge, so slow_cold starts there; trtol 1 at reltol 1e-3
+# finished the two fast_hot ones, and trtol 1 at reltol 1e-4 the slow_cold
+# sample that stopped at the fall (doc/failures.rst, item 33). A code
+# change after the search stopped at trtol 7 at tt, so trtol returns to 1
+# for the rest.
+SEARCH_STEPS = {
+    "slow_cold": (("edges", 7, 1e-4), ("period", 7, 1e-4), ("period", 1, 1e-4)),
+    "other":     (("period", 7, 1e-4), ("edges", 7, 1e-4), ("period", 1, 1e-3)),
+}
 AFTER_SEARCH = ("set xtrtol=1", "option trtol=1")
 
 STOP        = re.compile(r"^(\d+)\s*: condition met: stop")
@@ -68,13 +85,7 @@ csens   iin   0     10p
 vsel    sel   0  dc 0
 btest   iin   0  i = 3.5n * v(apply_a) / {{vdd}} * (1 - v(sel))
 
-* One analog breakpoint in every clock period, half a period after the
-* rising edge, so that no step of ngspice runs ahead of a logic change by
-* more than a period. With a breakpoint at every edge and 1 ns after it, and
-* trtol 1, the search took 753, 1336 and 585 s at tt, slow_cold and fast_hot;
-* with this and trtol 7 it takes 314, 643 and 235 s and lands on the same
-* codes (doc/failures.rst, items 26 and 32).
-vbrk    brk   0  pwl(0 0 {{1/4096}} 1) td={{0.5/4096}} r=0
+{breakpoints}
 rbrk    brk   0  1G
 vosc    oscin 0  dc 0
 aclk    oscin clk  clock
@@ -101,6 +112,17 @@ xdut   vdd 0 iin iref t0 t1 t2 t3 t4 w0 w1 w2 out  senseamp
 xload  outb out vdb 0  sg13g2_buf_1
 """
 
+# Analog breakpoints. "period": one in every clock period, half a period
+# after the rising edge, so that no step of ngspice runs ahead of a logic
+# change by more than a period. "edges": one at every clock edge and 1 ns
+# after it. With "edges" and trtol 1 the search took 753, 1336 and 585 s at
+# tt, slow_cold and fast_hot; with "period" and trtol 7 it takes 314, 643
+# and 235 s and lands on the same codes (doc/failures.rst, items 26 and 32).
+BREAKPOINTS = {
+    "period": "vbrk    brk   0  pwl(0 0 {1/4096} 1) td={0.5/4096} r=0",
+    "edges":  "vbrk    brk   0  pulse(0 1 0 1n 1n {0.5/4096 - 1n} {1/4096})",
+}
+
 # Each t pin is driven through a kit buffer, from the logic during the
 # search and from a bench source afterwards.
 PIN = """\
@@ -110,14 +132,15 @@ xbt{bit}  t{bit}  t{bit}m  vdb 0  sg13g2_buf_1
 """
 
 
-def deck(drift):
+def deck(drift, breakpoints="period"):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     stdcells = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
     title = "drift: trim at 27 C, then Ith,high at 27, 0 and 70 C" if drift else \
             "trim: search by the logic, then Ith,high at the codes around 3.5 nA"
     pins = "".join(PIN.format(bit=bit) for bit in range(4, -1, -1))
-    body = CIRCUIT.format(library=ROOT / "build/cosim/sar_trim_cosim.so", pins=pins)
+    body = CIRCUIT.format(library=ROOT / "build/cosim/sar_trim_cosim.so", pins=pins,
+                          breakpoints=BREAKPOINTS[breakpoints])
     return (f"{title}\n"
             f".include {header}\n"
             f".include {netlist}\n"
@@ -134,16 +157,17 @@ def deck(drift):
 class Search:
     """The search transient, paused after the search while the bench holds codes."""
 
-    def __init__(self, folder, text, vdd, temp=None):
+    def __init__(self, folder, text, vdd, temp=None, trtol=7, reltol=1e-4, name="trim"):
         self.folder = Path(folder)
         self.vdd = vdd
-        self.session = folds.Session(folder, "trim", text)
+        self.session = folds.Session(folder, name, text)
         self.time = 0.0
         self.stop = None
         self.levels = {}
         # ngspice holds trtol at 1 where an XSPICE model is present, unless
         # xtrtol is set
-        setup = [f"save {SAVED}", "set numdgt=15", "set xtrtol=7"]
+        setup = [f"save {SAVED}", "set numdgt=15", f"set xtrtol={trtol}", f"option trtol={trtol}",
+                 f"option reltol={reltol}"]
         setup += [f"option temp={temp}"] if temp is not None else []
         self.session.run(*setup)
 
@@ -188,7 +212,7 @@ class Search:
 
     def state(self, code):
         """Hold code, and write its settled state at zero input."""
-        settle = HOLD if not self.levels else folds.CHANGE
+        settle = HOLD if not self.levels else CHANGE
         end = self.hold(code)
         self.until(end + settle)
         self.session.run(f"wrnodev low{code}.ic")
@@ -242,8 +266,34 @@ def fold_at(search, code, low, high, reference, vdd, temp=None):
 # Benches
 # ---------------------------------------------------------------------------
 
-def trim(search, vdd):
-    code = search.search()
+def searched(folder, drift, vdd, temp=None):
+    """The paused search and its landed code, at the first step settings that
+    finish it."""
+    steps = SEARCH_STEPS.get(os.environ.get("SIGNOFF_CORNER", ""), SEARCH_STEPS["other"])
+    for attempt, (breakpoints, trtol, reltol) in enumerate(steps):
+        search = Search(folder, deck(drift, breakpoints), vdd, temp, trtol, reltol, name=f"trim{attempt + 1}")
+        try:
+            code = search.search()
+            print(f"search {attempt + 1}: breakpoints {breakpoints}, trtol {trtol}, reltol {reltol:g}: "
+                  f"code {code}", file=sys.stderr)
+            return search, code
+        except RuntimeError as error:
+            search.session.stop()
+            print(f"search {attempt + 1}: breakpoints {breakpoints}, trtol {trtol}, reltol {reltol:g}: "
+                  f"{error}", file=sys.stderr)
+            if "timestep too small" not in str(error).lower() or attempt == len(steps) - 1:
+                raise
+
+
+def trim(folder, vdd):
+    search, code = searched(folder, False, vdd)
+    try:
+        return trimmed(search, code, vdd)
+    finally:
+        search.session.stop()
+
+
+def trimmed(search, code, vdd):
     low = search.state(code)
     high = folds.high_state(search.folder, os.environ, vdd, folds.WIDTH_CODE, code, low)
     lows = {code: low}
@@ -271,8 +321,8 @@ def trim(search, vdd):
     return figures
 
 
-def drift(search, vdd):
-    code = search.search()
+def drift(folder, vdd):
+    search, code = searched(folder, True, vdd, TRIM_TEMP)
     low = search.state(code)
     search.close()
     high = folds.high_state(search.folder, os.environ, vdd, folds.WIDTH_CODE, code, low)
@@ -305,11 +355,10 @@ def main(argv=None):
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     wall = time.monotonic()
-    search = Search(folder, deck(args.drift), vdd, TRIM_TEMP if args.drift else None)
     try:
-        figures = drift(search, vdd) if args.drift else trim(search, vdd)
+        bench = drift if args.drift else trim
+        figures = bench(folder, vdd)
     except (RuntimeError, SweepError, OSError) as error:
-        search.session.stop()
         print(f"trim.py: {error}", file=sys.stderr)
         return 1
 

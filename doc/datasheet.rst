@@ -213,11 +213,16 @@ bench, schematic, no mismatch, untrimmed).
 5 Characteristics
 -----------------
 
-The figures below come from the last whole CI run (``signoff run``) on the
-extracted dh_core and the schematics of the other leaves, with estimated
-wire loads between them, without mismatch, before trim unless the row says
-otherwise. Every unmet row is listed in
-``signoff/pending`` with its reason.
+Every threshold below is a DC fold of the cell: a DC sweep of the input
+from the settled state at zero input, in 50 pA steps to near the fold and
+then in 5 pA steps, each point solved from the one before, which ends where
+the state it follows ends. The figures come from the whole CI run on the
+first fold benches (``.ci/run``, ``signoff run``), on the extracted dh_core
+and the schematics of the other leaves, with estimated wire loads between
+them, without mismatch, before trim unless the row says otherwise. That
+run was stopped while dnl ran, so the ramp and function rows come from the
+last green CI run before the fold benches, whose benches have not changed.
+Every unmet row is listed in ``signoff/pending`` with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -228,19 +233,19 @@ otherwise. Every unmet row is listed in
      - fast_hot
      - Bench
    * - Ith,high at mid code
-     - 3.46 nA
-     - 3.59 nA
-     - 3.15 nA
+     - 3.2225 nA
+     - 3.3525 nA
+     - 2.9225 nA
      - hyst
    * - Ith,low at mid code
-     - 1.14 nA
-     - 1.36 nA
-     - 1.19 nA
+     - 1.2565 nA
+     - 1.4367 nA
+     - 1.3200 nA
      - hyst
    * - Hysteresis width
-     - 2.32 nA
-     - 2.22 nA
-     - 1.97 nA
+     - 1.966 nA
+     - 1.916 nA
+     - 1.602 nA
      - hyst
    * - Supply power, high and low state at 2.5 nA
      - 46.5 nW, 36.8 nW
@@ -252,28 +257,28 @@ otherwise. Every unmet row is listed in
      - 0.56 ms
      - 0.53 ms
      - delay
-   * - Thresholds under a 0.1 nA/ms ramp
+   * - Thresholds under a 0.1 nA/ms ramp (last green CI run)
      - 3.25 nA, 1.19 nA
      - 3.48 nA, 1.40 nA
      - 3.04 nA, 1.26 nA
      - ramp
-   * - Code after trim, pattern read
+   * - Code after trim, pattern read (last green CI run)
      - 20, correct
      - 18, correct
      - 27, correct
      - function
 
-The hyst thresholds come from 0.25 nA/ms ramps, which read some 7 to 9% off
-DC at tt. The agree bench of the same CI run gives Ith,high 3.14 nA and
-Ith,low 1.24 nA from DC sweeps at tt, 9.06% from its ramps, so the DC width
-there is 1.90 nA. A lone run of the agree bench at fast_hot gives a DC
-width of 1.57 nA (extracted dh_core, before trim).
+A ramp reads Ith,high above the fold and Ith,low below it, because n0
+climbs through the knee of the Ithresh sink with an overdrive of a few pA:
+at tt the 0.25 nA/ms ramps of the agree bench read 9.06% off its DC
+sweeps. At fast_hot the DC width of 1.602 nA lies 0.10 nA inside its
+1.5 nA limit.
 
-The trim, drift and dnl benches are cut at 6 seconds in CI for their CPU
-time, so Ith,high after trim and the MSB step are not measured there. Single
-trim runs outside CI (extracted dh_core, no mismatch, after trim) land on
-the best code at every corner, as the table below gives. At fast_hot the
-function bench of the CI run lands on code 27 too.
+After the search, the trim bench reads the fold at the landed code and at
+its neighbours until two neighbouring codes bracket 3.5 nA, and names the
+best code from those folds. The table gives the runs without mismatch
+(CI run on the first fold benches at tt and fast_hot, a lone run at
+slow_cold; extracted dh_core, after trim).
 
 .. list-table::
    :header-rows: 1
@@ -287,23 +292,24 @@ function bench of the CI run lands on code 27 too.
      - 18
      - 27
    * - Ith,high after trim
-     - 3.498 nA
-     - 3.525 nA
-     - 3.489 nA
-   * - Ith,high at the neighbouring code
-     - 3.555 nA (21)
-     - 3.463 nA (17)
-     - 3.535 nA (28)
-   * - CPU time of the run
-     - 860 s
-     - 2034 s
-     - 615 s
+     - 3.4525 nA
+     - 3.4775 nA
+     - 3.4475 nA
+   * - Ith,high at the code above
+     - 3.5125 nA (21)
+     - 3.5375 nA (19)
+     - 3.4925 nA (28)
+   * - Best code, and the search's error
+     - 21, 1 LSB
+     - 18, 0 LSB
+     - 28, 1 LSB
 
-Over the 10 mismatch samples of the trim row at each corner (signoff sim of
-the trim bench outside CI, extracted dh_core, after trim), every run that
-gave a figure lies inside 3.36 to 3.64 nA, as the table below gives. Five
-runs stopped with 'timestep too small' where ngspice fell behind the
-co-simulated logic (doc/failures.rst, item 26), and count as misses.
+Over the 10 mismatch samples of the trim row at each corner, the same CI
+run gives the table below for the runs that gave a figure. The search of
+the others stopped with 'timestep too small'; the bench now runs it again
+at other step settings where it stops (doc/failures.rst, item 33). The
+search lands one code under the best code in most runs, within the row's
+1 LSB.
 
 .. list-table::
    :header-rows: 1
@@ -313,29 +319,37 @@ co-simulated logic (doc/failures.rst, item 26), and count as misses.
      - slow_cold
      - fast_hot
    * - Runs with a figure
-     - 9 of 10
-     - 7 of 10
-     - 9 of 10
+     - 10 of 10
+     - 4 of 10
+     - 8 of 10
    * - Ith,high after trim
-     - 3.473 to 3.519 nA
-     - 3.503 to 3.529 nA
-     - 3.498 to 3.523 nA
+     - 3.4275 to 3.4775 nA
+     - 3.4325 to 3.4775 nA
+     - 3.4375 to 3.4825 nA
    * - Codes after the search
      - 16 to 22
      - 14 to 20
      - 25 to 30
    * - Search against the best code
-     - 0 LSB in 9
-     - 0 LSB in 7
-     - 0 LSB in 7, 1 LSB in 2
+     - 0 LSB in 3, 1 LSB in 7
+     - 0 LSB in 1, 1 LSB in 3
+     - 0 LSB in 2, 1 LSB in 6
    * - CPU time of one run
-     - 849 to 1120 s
-     - 1937 to 2312 s
-     - 575 to 709 s
+     - 484 to 611 s
+     - 1048 to 1202 s
+     - 352 to 430 s
+
+A lone drift run at tt trims at 27 C on code 20 and reads Ith,high there at
+3.4575 nA at 0 C, 3.4525 nA at 27 C and 3.4425 nA at 70 C, 0.29% at most
+from 27 C (extracted dh_core, no mismatch, after trim). A lone dnl run at tt
+reads the folds at codes 0, 15, 16 and 31 in 1 pA steps at 2.2925,
+3.1665, 3.2235 and 4.0855 nA, an MSB step error of -0.015 LSB (no
+mismatch).
 
 The plots below are drawn by ``doc/plots.py`` from the run folder of
-``signoff run``. The hysteresis comes from the hyst bench and the trim
-search from the function bench at tt.
+``signoff run``. The folds come from the hyst bench of the CI run on the
+first fold benches, and the trim search from the function bench at tt of
+the last green CI run before it.
 
 .. image:: hysteresis.png
 
@@ -349,12 +363,12 @@ code, Iwidth, the input mirror's ratio, the 10 GOhm sensor shunt and the
 leakage that dh_core returns into n0 just below the fold. Its parameters come
 from block runs that the model bench makes at the same corner: ith_dac,
 iw_dac and dh_core around a forced n0, each ith_dac stack read on and off,
-and in_mirror swept with n0 at the fold. The bench then ramps the whole
-channel untrimmed at mid code at 0.025 nA/ms and compares. The input noise
+and in_mirror swept with n0 at the fold. The bench then reads the DC fold
+of the whole channel untrimmed at mid code and compares. The input noise
 is an estimate from .noise of the input branch at the model's Ith,high,
 integrated over the input pole, because ngspice's devices are silent in
-transient runs. The table below gives the model bench of the last CI run
-(extracted dh_core, no mismatch, before trim).
+transient runs. The table below gives the model bench of the CI run on
+the first fold benches (extracted dh_core, no mismatch, before trim).
 
 .. list-table::
    :header-rows: 1
@@ -367,14 +381,14 @@ transient runs. The table below gives the model bench of the last CI run
      - 3.216 nA
      - 3.355 nA
      - 2.898 nA
-   * - Ith,high at mid code, transistors
-     - 3.266 nA
-     - 3.402 nA
-     - 2.961 nA
+   * - Ith,high at mid code, transistors (DC fold)
+     - 3.2225 nA
+     - 3.3525 nA
+     - 2.9225 nA
    * - Model error (limit 5%)
-     - 1.54%
-     - 1.39%
-     - 2.13%
+     - 0.20%
+     - 0.06%
+     - 0.82%
    * - Code of an ideal search and of the SAR, model
      - 21 and 20
      - 18 and 18
@@ -479,17 +493,17 @@ ngspice.
 -------------
 
 Ramp thresholds carry a rate-dependent lag, because n0 climbs through the
-knee of the Ithresh sink with an overdrive of a few pA. At slow_cold
-Ith,high reads 3.59 nA at the 0.25 nA/ms of the hyst bench and 3.40 nA at
-0.025 nA/ms, and the DC value is near 3.39 nA. The width reads 2.22 nA and
-1.98 nA at those rates (lone runs, schematic, no mismatch, before trim). The
-agree bench puts the 0.25 nA/ms ramps 9.06% off DC at tt (last CI run),
-and the DC width at fast_hot is 1.57 nA, 0.07 nA inside its limit (lone
-agree run, extracted dh_core, before trim). The trim bench reads at
-0.025 nA/ms, and one trim run takes 10 to 39 minutes of CPU, so the trimmed
-rows are not measured in CI, and 5 of the 30 mismatch runs made outside CI
-stopped where ngspice fell behind the co-simulated logic. The untrimmed Ith,high spreads by 3.37% sigma
-over mean across 30 mismatch samples at tt, over the 3.33% of the stretch
+knee of the Ithresh sink with an overdrive of a few pA: the agree bench
+puts the 0.25 nA/ms ramps 9.06% off DC at tt (last green CI run), so every
+row that judges a threshold reads a DC fold. The DC width at fast_hot is
+1.602 nA, 0.10 nA inside its limit (CI run on the first fold benches). The
+trim search, a transient of the whole channel with the co-simulated logic,
+stopped with 'timestep too small' in 8 of the 30 mismatch runs of that CI
+run; the bench now runs it again at other step settings where it stops,
+and at trtol 1 such a run takes about 1100 s of CPU at slow_cold. The
+untrimmed Ith,high spreads by 4.08% sigma over mean across 20 of the 30
+mismatch samples at tt (the first signoff sim of the hyst bench on folds,
+before trim), over the 3.33% of the stretch
 row. Sign-off's LVS of the drawn ith_dac does not finish, and a reduced
 LVS of the project's own stands in for it; ith_dac stays schematic in every
 bench.

@@ -618,6 +618,19 @@ The other 20 samples gave an untrimmed spread of 4.08% (sigma over mean)
 and a width of 1.950 nA at a sigma of 0.137 nA (signoff sim of the hyst
 bench, extracted dh_core, before trim).
 
+The next whole CI runs refused ten hyst samples (the project's CI run) and
+four of the first six dnl samples (the run on this machine) for the same
+reason: the two points about a fold lay 5 pA, or 1 pA, plus one or two
+parts in a million apart. The record now held every digit that ngspice
+gave, but the sweep's own sources had been set with 9 digits, so each pass
+of the approach started a few parts in a million off its nominal step, and
+the point where two passes meet was off by that much. With the sources set
+to 15 digits, dnl sample 1 and hyst sample 2 at tt, both refused before,
+gave figures (MSB step error +0.089 LSB; width 1.961 nA; lone runs on the
+CI run's headers). The bench now sets them with 17 digits, every digit of
+a double, and the tolerance stays; tests/test_fold_bench.py checks that
+the sources take the sweep's values exactly.
+
 
 31. A pause of the trim transient stopping the next fall of the cell
 -------------------------------------------------------------------
@@ -657,3 +670,60 @@ period after the rising edge, with xtrtol and trtol at 7, took 314, 643 and
 ngspice fell behind the logic (scratch decks of the search alone, extracted
 dh_core, no mismatch). trtol 7 with the old breakpoints took 446, 822 and
 380 s, and the breakpoints alone without trtol 7 took 523, 1134 and 444 s.
+The bench runs the search with one breakpoint a period and trtol 7 first
+at tt and fast_hot; item 33 gives where that stops, what the bench falls
+back to, and why slow_cold starts with a breakpoint at every edge.
+
+
+33. The trim search stopping over mismatch at trtol 7
+-----------------------------------------------------
+
+In the whole CI run on the first fold benches, the trim search with one
+breakpoint a period at trtol 7 (item 32) finished every tt run, but stopped
+with 'timestep too small' in 6 of the 10 mismatch samples at slow_cold and
+2 of the 10 at fast_hot, and in the drift run at slow_cold in the project's
+CI run of the same sources. slow_cold samples 3, 6, 2 and 7 stopped within
+1 us after a clock edge (6.226, 19.898 and 26.734 ms twice), while the
+logic's outputs ramp through their 1 us bridges, sample 9 at 40.526 ms,
+2 us before an edge, and the drift run at 33.152 ms. slow_cold sample 1
+(2.775 ms) and fast_hot samples 4 and 6 (1.794 and 1.785 ms) stopped where
+the cell falls after the supply ramp, with no edge to mark the fall, the
+same stop that the folds' settling transient meets at reltol 1e-3.
+
+Attempt 1: the transient ran the supply ramp at trtol 1, paused at 3 ms and
+went on at trtol 7. fast_hot samples 4 and 6, slow_cold sample 1, and
+slow_cold sample 3 with a breakpoint at every edge, all stopped at 6.226 ms,
+the first logic edge after the pause (scratch decks of the search alone on
+the CI run's headers), as item 31 found for pauses. Not kept.
+
+Attempt 2: trtol 1 at reltol 1e-3, one breakpoint a period. fast_hot
+samples 4 and 6 finished, on codes 27 and 26, in about 200 s; slow_cold
+sample 2 stopped at 2.752 ms, sample 9 at 19.898 ms and the run without
+mismatch at 6.226 ms. The runs without mismatch at tt and fast_hot land on
+codes 20 and 27 with it (542 and 382 s), as with the first setting.
+
+Attempt 3: trtol 7 with a breakpoint at every edge and 1 ns after it.
+slow_cold samples 2, 7, 3, 6 and 9 finished (codes 18, 16 and 15 for the
+last three, 771 to 866 s of CPU), and so did the search of the drift run at
+slow_cold (code 18, 628 s); slow_cold sample 1 stopped at 2.775 ms again.
+
+Attempt 4: trtol 1 at reltol 1e-4. slow_cold sample 1 finished on code 17
+with one breakpoint a period (1126 s) and with a breakpoint at every edge
+(1276 s).
+
+The bench now tries settings in turn where the search stops: at slow_cold a
+breakpoint at every edge at trtol 7, then one a period at trtol 7, then one
+a period at trtol 1; at tt and fast_hot one a period at trtol 7, then every
+edge at trtol 7, then one a period at trtol 1 and reltol 1e-3. Every stopped
+run above finishes on one of them. Whole runs of the bench so (lone runs on
+the CI run's headers, extracted dh_core, after trim): slow_cold sample 3
+lands on code 18 at its first setting and reads folds of 3.4275, 3.4825
+and 3.5475 nA at codes 18 to 20, best code 19, an error of 1 LSB, in
+1270 s of CPU; fast_hot sample 4 stops at its first setting at 1.794 ms,
+lands on code 27 at its second, a breakpoint at every edge, and reads
+3.4725 and 3.5025 nA at codes 27 and 28, best code 28, an error of 1 LSB,
+in 543 s. The codes of the retried runs have not
+been compared with a run at the first setting, which stopped; the settings
+land on the same codes where all were run without mismatch (item 32 and
+attempt 2). The cause of the stop at the cell's fall, with no edge near,
+is not found.

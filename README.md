@@ -46,59 +46,71 @@ The datasheet is `doc/datasheet.rst`.
 
 Every NMOS current source is a series stack of 0.13 um devices (revision B
 of the plan), and each NMOS block has its own diode fed by a PMOS copy of
-iref. The table below gives the figures of the last whole CI run
-(`.ci/run`, `signoff run signoff/senseamp.toml`) on the extracted dh_core
-and the schematics of the other leaves, with estimated wire loads between
-them, without mismatch, before trim unless the row says otherwise. The trim
-rows come from runs outside CI on the same netlists (`signoff sim` with a
-longer time limit), because CI cuts the trim bench at 6 seconds. Over the
-mismatch samples, five of the 30 runs stopped with 'timestep too small'
-where ngspice fell behind the co-simulated logic, and are counted as misses
-(`doc/failures.rst`, item 26). The bench now puts an analog breakpoint on
-every clock edge, and with it three of the five, rerun singly, land on
-their best codes; the other two were not rerun to the end.
+iref. Every threshold that a row judges is a DC fold of the cell: a DC sweep
+of the input from the settled state at zero input, in 50 pA steps to near
+the fold and then in 5 pA steps (1 pA for the MSB step), each point solved
+from the one before (revision C, `benches/folds.py`).
+
+The table gives the figures of the whole CI run on the first fold benches
+(`.ci/run` on this machine, the extracted dh_core and the schematics of the
+other leaves with estimated wire loads between them), without mismatch and
+before trim unless the row says otherwise. That run was stopped after about
+an hour, once its trim, hyst, model, hold and delay runs had ended and while
+dnl ran, so the function, ramp and agree rows come from the last green CI
+run before the fold benches, on the same netlists; those benches have not
+changed since. The rows marked "lone run" come from single runs of the bench
+at that corner outside CI.
 
 | Figure | tt | slow_cold | fast_hot | Limit | Bench |
 |---|---|---|---|---|---|
-| Ith,high at mid code | 3.46 nA | 3.59 nA | 3.15 nA | | hyst |
-| Ith,low at mid code | 1.14 nA | 1.36 nA | 1.19 nA | | hyst |
-| Hysteresis width | 2.32 nA | 2.22 nA | 1.97 nA | 1.5 to 2.5 nA | hyst |
-| I(M3), I(M6) at 0.95 Ith,high | 2.3 pA, 0.006 pA | 0.003 pA, 0.003 pA | 181 pA, 1.4 pA | 250 pA, 2 pA (tt) and 16 pA | hyst |
+| Ith,high at mid code, DC fold | 3.2225 nA | 3.3525 nA | 2.9225 nA | | hyst |
+| Ith,low at mid code, DC fold | 1.2565 nA | 1.4367 nA | 1.3200 nA | | hyst |
+| Hysteresis width, DC folds | 1.966 nA | 1.916 nA | 1.602 nA | 1.5 to 2.5 nA | hyst |
+| I(M3), I(M6) at 0.95 Ith,high | 1.47 pA, 0.005 pA | 0.004 pA, below 0.001 pA | 135 pA, 1.10 pA | 250 pA, 2 pA (tt) and 16 pA | hyst |
+| Ithresh sink at 0.95 Ith,high, and in the high state | 3.18 nA, 3.34 nA | 3.27 nA, 3.44 nA | 3.03 nA, 3.19 nA | | hyst |
 | High and low state held 20 ms at 2.5 nA | 1 and 1 | 1 and 1 | 1 and 1 | 1 | hold |
 | Supply power, high and low state at 2.5 nA | 46.5 nW, 36.8 nW | 42.1 nW, 33.1 nW | 53.8 nW, 42.7 nW | 80 nW at tt | hold |
 | Delay, 0 to 5 nA step | 0.55 ms | 0.56 ms | 0.53 ms | 1 ms | delay |
-| Thresholds at 0.1 nA/ms | 3.25 nA, 1.19 nA | 3.48 nA, 1.40 nA | 3.04 nA, 1.26 nA | both flips | ramp |
-| Thresholds from DC sweeps | 3.14 nA, 1.24 nA | | | | agree |
-| Ramp against DC | 9.06% | | | 1% | agree |
-| Code landed and pattern, after trim | 20, correct | 18, correct | 27, correct | correct | function |
-| Ith,high after trim, single run outside CI | 3.498 nA (code 20) | 3.525 nA (code 18) | 3.489 nA (code 27) | 3.36 to 3.64 nA | trim |
-| Search against best code, single run outside CI | 0 LSB | 0 LSB | 0 LSB | 1 LSB | trim |
-| Ith,high after trim, 10 mismatch samples outside CI | 3.473 to 3.519 nA (9 runs) | 3.503 to 3.529 nA (7 runs) | 3.498 to 3.523 nA (9 runs) | 3.36 to 3.64 nA | trim |
-| Search against best code, same samples | 0 LSB in 9 | 0 LSB in 7 | 0 LSB in 7, 1 LSB in 2 | 1 LSB | trim |
-| Ith,high at mid code, model and transistors | 3.216 nA, 3.266 nA | 3.355 nA, 3.402 nA | 2.898 nA, 2.961 nA | | model |
-| Model error | 1.54% | 1.39% | 2.13% | 5% | model |
+| Thresholds at 0.1 nA/ms, last green CI run | 3.25 nA, 1.19 nA | 3.48 nA, 1.40 nA | 3.04 nA, 1.26 nA | both flips | ramp |
+| Thresholds from DC sweeps, last green CI run | 3.14 nA, 1.24 nA | | | | agree |
+| Ramp against DC, last green CI run | 9.06% | | | 1% | agree |
+| Code landed and pattern after trim, last green CI run | 20, correct | 18, correct | 27, correct | correct | function |
+| Code landed, and Ith,high there from its fold, after trim | 20, 3.4525 nA | 18, 3.4775 nA (lone run) | 27, 3.4475 nA | 3.36 to 3.64 nA | trim |
+| Best code from the folds, and the search's error | 21, 1 LSB | 18, 0 LSB (lone run) | 28, 1 LSB | 1 LSB | trim |
+| Ith,high after trim, 10 mismatch samples | 3.4275 to 3.4775 nA (10 runs) | 3.4325 to 3.4775 nA (4 runs) | 3.4375 to 3.4825 nA (8 runs) | 3.36 to 3.64 nA | trim |
+| Search against best code, same samples | 0 LSB in 3, 1 LSB in 7 | 0 LSB in 1, 1 LSB in 3 | 0 LSB in 2, 1 LSB in 6 | 1 LSB | trim |
+| Drift of Ith,high over 0 to 70 C after a trim at 27 C | 0.29% (lone run, code 20) | | | 4% | drift |
+| MSB step error, folds at codes 0, 15, 16 and 31 | -0.015 LSB (lone run) | | | 0.5 LSB at 3 sigma | dnl |
+| Ith,high at mid code, model and transistors | 3.216 nA, 3.2225 nA | 3.355 nA, 3.3525 nA | 2.898 nA, 2.9225 nA | | model |
+| Model error | 0.20% | 0.06% | 0.82% | 5% | model |
 | Input noise, estimate from .noise | 2.44 pA rms | 2.66 pA rms | 2.07 pA rms | | model |
 
-The hyst bench starts from 0 V supplies and reads its thresholds from input
-ramps of 0.25 nA/ms near each edge. These carry a rate-dependent lag,
-because n0 climbs through the knee of the Ithresh sink with an overdrive of
-a few pA. At tt the agree bench's DC sweeps give Ith,high 3.14 nA and
-Ith,low 1.24 nA, 9.06% from its own ramps, so the DC width there is 1.90 nA.
-A lone run of the same bench at fast_hot (extracted dh_core, before trim)
-gives a DC width of 1.57 nA against 1.97 nA from the ramps, inside the
-1.5 nA limit by 0.07 nA only (`doc/failures.rst`, item 17). The trim bench and the model bench read
-Ith,high at 0.025 nA/ms. At fast_hot the best code is 27 on the extracted
-dh_core, where the schematic gave 28, and the function bench, the trim
-bench and the model's search all land on it.
+In that run the trim search, a transient of the whole channel with the
+co-simulated logic, stopped with 'timestep too small' in 6 of the 10
+mismatch samples at slow_cold and 2 of the 10 at fast_hot, and the runs
+that the table counts are those that gave a figure. The fold reader refused
+the records of four of the first six dnl samples there, and those of ten of
+the 30 hyst samples in the project's CI run of the same sources, for a step
+a few parts in a million over its nominal size. That CI run took 4749 s
+and failed on those runs and on the drift run at slow_cold, whose search
+stopped the same way. The causes and fixes are in `doc/failures.rst`
+(items 30 and 33); the bench now tries the search again at other step
+settings where it stops. The ramp rows show the lag of a
+ramp behind the fold: at tt the 0.25 nA/ms ramps of the agree bench read
+Ith,high 9.06% above DC, and at fast_hot the DC width of 1.60 nA lies
+0.10 nA inside the 1.5 nA limit (design review, finding C2). The search
+lands one code under the best code in most runs, within the row's 1 LSB.
 
 The logic testbench around `sar_trim` reports no failed check and the reset
 test in Icarus no unknown output. The stock OpenROAD flow routes `sar_trim`
 with no violation and a worst slack of 0.296 ns at the slow corner and
 0.124 ns at the fast corner (both hold), with a 5% derate and the 4.096 kHz
-clock. The three planted faults were caught in that CI run. in_mirror_copy
-reads widths of 1.40 nA, 1.32 nA and 1.23 nA at tt, slow_cold and fast_hot,
-and iw_dac_swap 1.56 nA, 1.48 nA and 1.40 nA, each failing the width row at
-one corner or more, and sar_decision fails the logic bench.
+clock. The three planted faults were caught in the last green CI run, on
+ramps: in_mirror_copy read widths of 1.40 nA, 1.32 nA and 1.23 nA at tt,
+slow_cold and fast_hot, and iw_dac_swap 1.56 nA, 1.48 nA and 1.40 nA, each
+failing the width row at one corner or more, and sar_decision failed the
+logic bench. In the project's CI run of the first fold benches sign-off's
+fault check passed all three again; its widths were not read here.
 
 The drawn dh_core passes DRC and LVS, takes 1284 um2, and its Igain is
 1.999 times its bias at every corner on the extracted netlist (`signoff run
@@ -111,18 +123,16 @@ match in netgen with the kit's set-up, and a planted slip of one strip to
 the wrong bit fails it. The channel's benches simulate the schematic of
 ith_dac, because an operating point of the drawn array had not converged
 after 16 minutes of ngspice.
-Over mismatch at tt, all 30 samples of the hyst bench gave a figure in the
-last CI run, and their untrimmed Ith,high spreads by 3.37% (sigma over
-mean), over the 3.33% of the stretch row. The trim, drift and dnl benches
-are cut at 6 seconds in CI, because one trim run takes 10 to 39 minutes of
-CPU with the stacked units, so the trimmed rows and the MSB step are not
-measured there. One dnl run at each corner (`signoff sim`, schematic, no
-mismatch) gives an MSB step error of -0.015 LSB at tt, +0.036 LSB at
-slow_cold and -0.097 LSB at fast_hot. Over the row's 30 mismatch samples
-at tt (`signoff sim` outside CI, extracted dh_core, before trim), the MSB
-step error lies at -0.294 to +0.417 LSB at mean +-3 sigma, inside the
-0.5 LSB limit. The last whole CI run took 2772 s on
-8 cores, against the 30 minutes that CI aims at. Every open row is in
+Over mismatch at tt, the first `signoff sim` of the hyst bench on folds
+gave a figure for 20 of its 30 samples (the other ten had records refused
+for a rounded step, item 30): their untrimmed Ith,high spreads by 4.08% (sigma over
+mean), over the 3.33% of the stretch row, and their width has a mean of
+1.950 nA and a sigma of 0.137 nA (extracted dh_core, before trim). On
+ramps, before the folds, the row's 30 samples of the dnl bench gave an MSB
+step error of -0.294 to +0.417 LSB at mean +-3 sigma (`signoff sim`
+outside CI), inside the 0.5 LSB limit. No bench is cut in CI now: trim,
+drift and dnl run every sample that their rows name, and the CPU of a run
+of each bench is in `doc/design_review.rst` (CPU). Every open row is in
 `signoff/pending` with its reason.
 
 The block runs `make units`, `make crossings` and `make unit-mc` pass at
