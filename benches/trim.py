@@ -30,11 +30,13 @@ MORE_CODES  = 4
 # the search and never before a flip of the cell: a pause during the search
 # stopped the run with 'timestep too small' at the next fall of the cell
 # (doc/failures.rst, item 31). At zero input the cell has its low state
-# alone, so a state taken before it has fully settled still leads DC to
-# that state; it serves only as the nodesets of the sweep.
+# alone, so the state of a further code, taken before it has fully settled,
+# still leads DC to that state as the nodesets of its sweep. The state of
+# the landed code also seeds the high state's source stepping, which failed
+# from a state taken 1 ms after the search (item 34), so it settles 3 ms.
 CLOCK       = 1 / 4096
 SEARCH_END  = 42e-3
-HOLD        = 1e-3
+HOLD        = 3e-3
 CHANGE      = 2e-3
 
 # Step settings of the search, tried in turn where the one before stops with

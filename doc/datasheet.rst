@@ -339,9 +339,14 @@ search lands one code under the best code in most runs, within the row's
      - 1048 to 1202 s
      - 352 to 430 s
 
-A lone drift run at tt trims at 27 C on code 20 and reads Ith,high there at
+A lone drift run at tt (its landed state held 1 ms, doc/failures.rst, item
+34) trims at 27 C on code 20 and reads Ith,high there at
 3.4575 nA at 0 C, 3.4525 nA at 27 C and 3.4425 nA at 70 C, 0.29% at most
-from 27 C (extracted dh_core, no mismatch, after trim). A lone dnl run at tt
+from 27 C; at slow_cold it trims on code 18 and reads 3.4775, 3.4725 and
+3.4675 nA, 0.14% at most, and at fast_hot on code 28 and reads 3.4725,
+3.4775 and 3.4925 nA, 0.43% at most (extracted dh_core, no mismatch, after
+trim). A
+lone dnl run at tt
 reads the folds at codes 0, 15, 16 and 31 in 1 pA steps at 2.2925,
 3.1665, 3.2235 and 4.0855 nA, an MSB step error of -0.015 LSB (no
 mismatch).

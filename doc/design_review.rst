@@ -286,7 +286,7 @@ runs on the machine; "scratch" is a deck of the search alone. All are on the ext
      - 484 to 611 (10)
      - 1048 to 1202 (4)
      - 352 to 430 (8)
-   * - trim, lone, state holds after the search shortened to 1 and 2 ms
+   * - trim, lone, the states after the search held 1 and 2 ms (failures, item 34)
      - 421
      - 1270 (mismatch sample 3, three folds)
      - 543 (mismatch sample 4, second search setting)
@@ -304,8 +304,8 @@ runs on the machine; "scratch" is a deck of the search alone. All are on the ext
      - 444
    * - drift, lone
      - 401
-     - not run
-     - not run
+     - 780
+     - 431
    * - dnl, CI, mismatch samples 2 and 4
      - 225 and 395
      - no row

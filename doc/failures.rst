@@ -716,14 +716,42 @@ breakpoint at every edge at trtol 7, then one a period at trtol 7, then one
 a period at trtol 1; at tt and fast_hot one a period at trtol 7, then every
 edge at trtol 7, then one a period at trtol 1 and reltol 1e-3. Every stopped
 run above finishes on one of them. Whole runs of the bench so (lone runs on
-the CI run's headers, extracted dh_core, after trim): slow_cold sample 3
+the CI run's headers, extracted dh_core, after trim, with the states after
+the search held 1 and 2 ms, item 34): slow_cold sample 3
 lands on code 18 at its first setting and reads folds of 3.4275, 3.4825
 and 3.5475 nA at codes 18 to 20, best code 19, an error of 1 LSB, in
 1270 s of CPU; fast_hot sample 4 stops at its first setting at 1.794 ms,
 lands on code 27 at its second, a breakpoint at every edge, and reads
 3.4725 and 3.5025 nA at codes 27 and 28, best code 28, an error of 1 LSB,
-in 543 s. The codes of the retried runs have not
+in 543 s. With the landed state held 3 ms again (item 34), the run
+without mismatch at slow_cold lands on code 18 at its first setting, its
+best code, at 3.4775 nA (1045 s), and slow_cold sample 4, which had
+finished at one breakpoint a period, stopped at 40.489 ms with a
+breakpoint at every edge, so it falls back to the second setting; it and
+sample 1 were stopped unfinished to make room for CI. The codes of the
+retried runs have not
 been compared with a run at the first setting, which stopped; the settings
 land on the same codes where all were run without mismatch (item 32 and
 attempt 2). The cause of the stop at the cell's fall, with no edge near,
 is not found.
+
+
+34. The high state not found from a state taken 1 ms after the search
+---------------------------------------------------------------------
+
+To cut the CPU of the paused transient after the search, the trim bench
+took the landed code's state at zero input 1 ms after the search, in place
+of 3 ms, and each further code's 2 ms after it was set, in place of 4 ms.
+At tt without mismatch it gave the same codes and folds (20 and 21, 3.4525
+and 3.5125 nA) in 421 s of CPU. In the next whole CI run, which was
+stopped once this was seen, eight of the ten tt samples gave their earlier
+figures and one was still running, but sample 6 stopped: source stepping, then gmin and source
+stepping at reltol 1e-3 and at 1e-4, found no high state at code 18 and
+6 nA from the nodesets of that state, where the run with 3 ms had found
+one. The state of the landed code seeds that high state and every code's
+high nodesets, so it is held 3 ms again. A further code's state seeds only
+that code's sweep, whose first point lies at zero input, where the cell has
+its low state alone, and it stays at 2 ms; with it the eight other tt
+samples that finished in that run gave their earlier Ith,high and best
+codes.
+

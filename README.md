@@ -79,7 +79,7 @@ at that corner outside CI.
 | Best code from the folds, and the search's error | 21, 1 LSB | 18, 0 LSB (lone run) | 28, 1 LSB | 1 LSB | trim |
 | Ith,high after trim, 10 mismatch samples | 3.4275 to 3.4775 nA (10 runs) | 3.4325 to 3.4775 nA (4 runs) | 3.4375 to 3.4825 nA (8 runs) | 3.36 to 3.64 nA | trim |
 | Search against best code, same samples | 0 LSB in 3, 1 LSB in 7 | 0 LSB in 1, 1 LSB in 3 | 0 LSB in 2, 1 LSB in 6 | 1 LSB | trim |
-| Drift of Ith,high over 0 to 70 C after a trim at 27 C | 0.29% (lone run, code 20) | | | 4% | drift |
+| Drift of Ith,high over 0 to 70 C after a trim at 27 C | 0.29% (lone run, code 20) | 0.14% (lone run, code 18) | 0.43% (lone run, code 28) | 4% | drift |
 | MSB step error, folds at codes 0, 15, 16 and 31 | -0.015 LSB (lone run) | | | 0.5 LSB at 3 sigma | dnl |
 | Ith,high at mid code, model and transistors | 3.216 nA, 3.2225 nA | 3.355 nA, 3.3525 nA | 2.898 nA, 2.9225 nA | | model |
 | Model error | 0.20% | 0.06% | 0.82% | 5% | model |
