@@ -513,7 +513,8 @@ class Channel:
     # The next restarts there, turns to fine steps BELOW coarse steps short of
     # where the first stopped, and must stop where n0 has turned steep. Where
     # the bench asks for a finer resolution, a last sweep turns to it two fine
-    # steps short of the fold and must stop inside the fine bracket.
+    # steps short of the fold and must stop within a fine step of where the
+    # fine sweep stopped.
     def approach(self, start, direction):
         located, _ = self.towards(start, TOP if direction > 0 else 0.0, 0, 0)
         if not located.stopped:
@@ -524,9 +525,12 @@ class Channel:
                          lambda swept, knee: self.steep(swept, knee, direction))
         if self.resolution >= FINE:
             return fine
-        bracket = sorted((fine.input(fine.last), fine.input(fine.last) + direction * FINE))
+        # The finer sweep must stop inside the fine bracket, or up to one fine
+        # step short of it: its own path can end a step of its own before the
+        # fine one did (doc/failures.rst, item 35).
+        last = fine.input(fine.last)
         return self.read(start, fine.input(fine.last - 2), direction * self.resolution, 4 * FINE,
-                         lambda swept, knee: bracket[0] - 1e-9 <= swept.input(swept.last) <= bracket[1] + 1e-9)
+                         lambda swept, knee: abs(swept.input(swept.last) - last) <= FINE + 1e-9)
 
     def towards(self, start, target, step, span):
         """Coarse steps from start to target, then steps of step over span (nA)."""

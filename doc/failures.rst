@@ -755,3 +755,21 @@ its low state alone, and it stays at 2 ms; with it the eight other tt
 samples that finished in that run gave their earlier Ith,high and best
 codes.
 
+
+
+35. A 1 pA approach ending a step before the 5 pA one
+-----------------------------------------------------
+
+In the whole CI run after item 34, dnl sample 27 at tt gave no figure: at
+code 31 the 5 pA sweep followed the low state to 4.260 nA, and the 1 pA
+sweep that starts two fine steps short of it followed it only to
+4.259 nA, at the default iteration limit and again at itl2 300. The bench
+asked the finer sweep to stop inside the fine bracket (4.260 to
+4.265 nA), so it took the stop as short of the fold. Where continuation
+ends depends on the path to within about a step, as the earlier run of
+code 0 at two settling times showed (2.2925 and 2.2915 nA, lone runs at tt).
+The finer sweep may now stop up to one fine step (5 pA) short of the fine
+bracket; a fold read so lies at most 5 pA, 0.09 LSB, under the fine
+sweep's bracket, and in sample 27 1 pA under it. Rerun so (lone run on the
+CI run's header), sample 27 reads code 31 at 4.2595 nA and gives an MSB
+step error of +0.107 LSB.
