@@ -39,22 +39,20 @@ SEARCH_END  = 42e-3
 HOLD        = 3e-3
 CHANGE      = 2e-3
 
-# Step settings of the search, tried in turn where the one before stops with
-# 'timestep too small': breakpoints (BREAKPOINTS), trtol and reltol. The
-# first is the fastest (item 32). In the first whole CI run on it the
-# search stopped in 6 of the 10 mismatch samples at slow_cold and in its
-# drift run, and in 2 of the 10 at fast_hot, at a logic edge or at the fall
-# of the cell after the supply ramp. A breakpoint at every edge and 1 ns
-# after it finished the five slow_cold samples and the drift run that had
-# stopped at an edge, so slow_cold starts there; trtol 1 at reltol 1e-3
-# finished the two fast_hot ones, and trtol 1 at reltol 1e-4 the slow_cold
-# sample that stopped at the fall (doc/failures.rst, item 33). A code
-# change after the search stopped at trtol 7 at tt, so trtol returns to 1
-# for the rest.
+# Step settings of the search at each corner: breakpoints (BREAKPOINTS),
+# trtol and reltol. One breakpoint a period at trtol 7 is the fastest
+# (item 32), but in the first whole CI run on it the search stopped with
+# 'timestep too small' in 6 of the 10 mismatch samples at slow_cold and in
+# its drift run, at or near a logic edge, and a breakpoint at every edge
+# finished those, so slow_cold runs with it (doc/failures.rst, item 33).
+# Sign-off voids a run that prints such a stop, so the bench searches once:
+# a sample whose search stops gives no figure.
 SEARCH_STEPS = {
-    "slow_cold": (("edges", 7, 1e-4), ("period", 7, 1e-4), ("period", 1, 1e-4)),
-    "other":     (("period", 7, 1e-4), ("edges", 7, 1e-4), ("period", 1, 1e-3)),
+    "slow_cold": ("edges", 7, 1e-4),
+    "other":     ("period", 7, 1e-4),
 }
+# A code change after the search stopped at trtol 7 at tt, so trtol returns
+# to 1 for the rest.
 AFTER_SEARCH = ("set xtrtol=1", "option trtol=1")
 
 STOP        = re.compile(r"^(\d+)\s*: condition met: stop")
@@ -269,22 +267,14 @@ def fold_at(search, code, low, high, reference, vdd, temp=None):
 # ---------------------------------------------------------------------------
 
 def searched(folder, drift, vdd, temp=None):
-    """The paused search and its landed code, at the first step settings that
-    finish it."""
-    steps = SEARCH_STEPS.get(os.environ.get("SIGNOFF_CORNER", ""), SEARCH_STEPS["other"])
-    for attempt, (breakpoints, trtol, reltol) in enumerate(steps):
-        search = Search(folder, deck(drift, breakpoints), vdd, temp, trtol, reltol, name=f"trim{attempt + 1}")
-        try:
-            code = search.search()
-            print(f"search {attempt + 1}: breakpoints {breakpoints}, trtol {trtol}, reltol {reltol:g}: "
-                  f"code {code}", file=sys.stderr)
-            return search, code
-        except RuntimeError as error:
-            search.session.stop()
-            print(f"search {attempt + 1}: breakpoints {breakpoints}, trtol {trtol}, reltol {reltol:g}: "
-                  f"{error}", file=sys.stderr)
-            if "timestep too small" not in str(error).lower() or attempt == len(steps) - 1:
-                raise
+    """The paused search and its landed code, at the corner's step settings."""
+    breakpoints, trtol, reltol = SEARCH_STEPS.get(os.environ.get("SIGNOFF_CORNER", ""), SEARCH_STEPS["other"])
+    search = Search(folder, deck(drift, breakpoints), vdd, temp, trtol, reltol)
+    try:
+        return search, search.search()
+    except RuntimeError:
+        search.session.stop()
+        raise
 
 
 def trim(folder, vdd):

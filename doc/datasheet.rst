@@ -216,12 +216,10 @@ bench, schematic, no mismatch, untrimmed).
 Every threshold below is a DC fold of the cell: a DC sweep of the input
 from the settled state at zero input, in 50 pA steps to near the fold and
 then in 5 pA steps, each point solved from the one before, which ends where
-the state it follows ends. The figures come from the whole CI run on the
-first fold benches (``.ci/run``, ``signoff run``), on the extracted dh_core
-and the schematics of the other leaves, with estimated wire loads between
-them, without mismatch, before trim unless the row says otherwise. That
-run was stopped while dnl ran, so the ramp and function rows come from the
-last green CI run before the fold benches, whose benches have not changed.
+the state it follows ends. The figures come from the last whole CI run
+(``.ci/run``, ``signoff run``), on the extracted dh_core and the schematics
+of the other leaves, with estimated wire loads between them, without
+mismatch, before trim unless the row says otherwise.
 Every unmet row is listed in ``signoff/pending`` with its reason.
 
 .. list-table::
@@ -257,12 +255,12 @@ Every unmet row is listed in ``signoff/pending`` with its reason.
      - 0.56 ms
      - 0.53 ms
      - delay
-   * - Thresholds under a 0.1 nA/ms ramp (last green CI run)
+   * - Thresholds under a 0.1 nA/ms ramp
      - 3.25 nA, 1.19 nA
      - 3.48 nA, 1.40 nA
      - 3.04 nA, 1.26 nA
      - ramp
-   * - Code after trim, pattern read (last green CI run)
+   * - Code after trim, pattern read
      - 20, correct
      - 18, correct
      - 27, correct
@@ -277,8 +275,7 @@ sweeps. At fast_hot the DC width of 1.602 nA lies 0.10 nA inside its
 After the search, the trim bench reads the fold at the landed code and at
 its neighbours until two neighbouring codes bracket 3.5 nA, and names the
 best code from those folds. The table gives the runs without mismatch
-(CI run on the first fold benches at tt and fast_hot, a lone run at
-slow_cold; extracted dh_core, after trim).
+(the same CI run, extracted dh_core, after trim).
 
 .. list-table::
    :header-rows: 1
@@ -306,10 +303,12 @@ slow_cold; extracted dh_core, after trim).
 
 Over the 10 mismatch samples of the trim row at each corner, the same CI
 run gives the table below for the runs that gave a figure. The search of
-the others stopped with 'timestep too small'; the bench now runs it again
-at other step settings where it stops (doc/failures.rst, item 33). The
-search lands one code under the best code in most runs, within the row's
-1 LSB.
+slow_cold samples 1 and 4 and fast_hot samples 4 and 6 stopped with
+'timestep too small' at the corner's step settings; searched again at other
+settings they landed at 3.4725, 3.4675, 3.4725 and 3.4525 nA, but sign-off
+voids such a run, and the bench now searches once (doc/failures.rst, item
+33). The search lands one code under the best code in most runs, within
+the row's 1 LSB.
 
 .. list-table::
    :header-rows: 1
@@ -320,11 +319,11 @@ search lands one code under the best code in most runs, within the row's
      - fast_hot
    * - Runs with a figure
      - 10 of 10
-     - 4 of 10
+     - 8 of 10
      - 8 of 10
    * - Ith,high after trim
      - 3.4275 to 3.4775 nA
-     - 3.4325 to 3.4775 nA
+     - 3.4225 to 3.4825 nA
      - 3.4375 to 3.4825 nA
    * - Codes after the search
      - 16 to 22
@@ -332,29 +331,26 @@ search lands one code under the best code in most runs, within the row's
      - 25 to 30
    * - Search against the best code
      - 0 LSB in 3, 1 LSB in 7
-     - 0 LSB in 1, 1 LSB in 3
+     - 0 LSB in 1, 1 LSB in 7
      - 0 LSB in 2, 1 LSB in 6
    * - CPU time of one run
-     - 484 to 611 s
-     - 1048 to 1202 s
-     - 352 to 430 s
+     - 479 to 622 s
+     - 1125 to 1417 s
+     - 334 to 375 s
 
-A lone drift run at tt (its landed state held 1 ms, doc/failures.rst, item
-34) trims at 27 C on code 20 and reads Ith,high there at
-3.4575 nA at 0 C, 3.4525 nA at 27 C and 3.4425 nA at 70 C, 0.29% at most
-from 27 C; at slow_cold it trims on code 18 and reads 3.4775, 3.4725 and
-3.4675 nA, 0.14% at most, and at fast_hot on code 28 and reads 3.4725,
-3.4775 and 3.4925 nA, 0.43% at most (extracted dh_core, no mismatch, after
-trim). A
-lone dnl run at tt
-reads the folds at codes 0, 15, 16 and 31 in 1 pA steps at 2.2925,
-3.1665, 3.2235 and 4.0855 nA, an MSB step error of -0.015 LSB (no
-mismatch).
+The drift runs of the same CI run trim at 27 C and read Ith,high at the
+landed code at 0, 27 and 70 C: 0.29% at most from 27 C at tt (code 20),
+0.14% at slow_cold (code 18) and 0.43% at fast_hot (code 28), against the
+4% of the row (after trim). Over 29 of the 30 mismatch samples at tt the
+dnl bench reads the folds at codes 0, 15, 16 and 31 in 1 pA steps and gives
+an MSB step error of +0.070 LSB mean at a sigma of 0.123 LSB, -0.299 to
++0.439 LSB at mean +-3 sigma, inside 0.5 LSB; sample 27 gave no figure
+there (doc/failures.rst, item 35) and +0.107 LSB rerun alone.
 
 The plots below are drawn by ``doc/plots.py`` from the run folder of
-``signoff run``. The folds come from the hyst bench of the CI run on the
-first fold benches, and the trim search from the function bench at tt of
-the last green CI run before it.
+``signoff run``. The folds come from the hyst bench of the whole CI run on
+the first fold benches, the same figures as the last, and the trim search
+from the function bench at tt of the last green CI run before the folds.
 
 .. image:: hysteresis.png
 
@@ -372,8 +368,8 @@ and in_mirror swept with n0 at the fold. The bench then reads the DC fold
 of the whole channel untrimmed at mid code and compares. The input noise
 is an estimate from .noise of the input branch at the model's Ith,high,
 integrated over the input pole, because ngspice's devices are silent in
-transient runs. The table below gives the model bench of the CI run on
-the first fold benches (extracted dh_core, no mismatch, before trim).
+transient runs. The table below gives the model bench of the last CI run
+(extracted dh_core, no mismatch, before trim).
 
 .. list-table::
    :header-rows: 1
@@ -501,14 +497,12 @@ Ramp thresholds carry a rate-dependent lag, because n0 climbs through the
 knee of the Ithresh sink with an overdrive of a few pA: the agree bench
 puts the 0.25 nA/ms ramps 9.06% off DC at tt (last green CI run), so every
 row that judges a threshold reads a DC fold. The DC width at fast_hot is
-1.602 nA, 0.10 nA inside its limit (CI run on the first fold benches). The
-trim search, a transient of the whole channel with the co-simulated logic,
-stopped with 'timestep too small' in 8 of the 30 mismatch runs of that CI
-run; the bench now runs it again at other step settings where it stops,
-and at trtol 1 such a run takes about 1100 s of CPU at slow_cold. The
-untrimmed Ith,high spreads by 4.08% sigma over mean across 20 of the 30
-mismatch samples at tt (the first signoff sim of the hyst bench on folds,
-before trim), over the 3.33% of the stretch
+1.602 nA, 0.10 nA inside its limit (last CI run). The trim search, a
+transient of the whole channel with the co-simulated logic, stops with
+'timestep too small' in 4 of the 30 mismatch runs at the step settings of
+its corner, so those samples have no trimmed figure. The untrimmed Ith,high
+spreads by 3.69% sigma over mean across the 30 mismatch samples at tt
+(last CI run, before trim), over the 3.33% of the stretch
 row. Sign-off's LVS of the drawn ith_dac does not finish, and a reduced
 LVS of the project's own stands in for it; ith_dac stays schematic in every
 bench.

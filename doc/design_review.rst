@@ -244,7 +244,8 @@ simulated the extracted dh_core since the last CI run.
        transient and the trim search run at the tolerances and
        breakpoints given under CPU below.
      - Run: the CPU of one run of each bench at each corner (table under
-       CPU below) and the CI wall time in the README.
+       CPU below) and the CI wall time in the README. The last whole CI
+       run took 6096 s, over the 90 minutes. Open.
    * - C6
      - The drawn ith_dac extracts as 26,111 devices and is not the
        schematic's circuit.
@@ -331,6 +332,14 @@ from the high nodesets and was solved by gmin and source stepping, about
 185 and 114 s and delay 74, 89 and 48 s of wall time at tt, slow_cold and
 fast_hot. A drift run is a trim search at 27 C and three folds. The
 project's CI run of the first fold benches took 4749 s on eight cores. The
+last whole CI run, with a breakpoint at every edge at slow_cold and the
+searches retried (doc/failures.rst, item 33), gave over the trim samples
+that gave a figure 479 to 622 s, 1125 to 1417 s and 334 to 375 s at tt,
+slow_cold and fast_hot, the trim runs without mismatch 449, 1120 and
+403 s, drift 417, 778 and 418 s, hyst 84, 182 and 59 s and model 138,
+415 and 77 s; the retried trim samples took 1968 to 2060 s at slow_cold
+and 502 to 547 s at fast_hot. The benches' CPU adds up to about 42,000 s,
+and the run took 6096 s, over C5's 90 minutes; the bench now searches once. The
 trim bench does not meet the budget of 90 s a run of R7 and B4; C5's
 90 minutes rest on the count of runs that the locked rows name and the CPU
 of each run above, with no bench cut, and the CI wall time is in the

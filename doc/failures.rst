@@ -711,29 +711,37 @@ Attempt 4: trtol 1 at reltol 1e-4. slow_cold sample 1 finished on code 17
 with one breakpoint a period (1126 s) and with a breakpoint at every edge
 (1276 s).
 
-The bench now tries settings in turn where the search stops: at slow_cold a
-breakpoint at every edge at trtol 7, then one a period at trtol 7, then one
-a period at trtol 1; at tt and fast_hot one a period at trtol 7, then every
-edge at trtol 7, then one a period at trtol 1 and reltol 1e-3. Every stopped
-run above finishes on one of them. Whole runs of the bench so (lone runs on
-the CI run's headers, extracted dh_core, after trim, with the states after
-the search held 1 and 2 ms, item 34): slow_cold sample 3
-lands on code 18 at its first setting and reads folds of 3.4275, 3.4825
-and 3.5475 nA at codes 18 to 20, best code 19, an error of 1 LSB, in
-1270 s of CPU; fast_hot sample 4 stops at its first setting at 1.794 ms,
-lands on code 27 at its second, a breakpoint at every edge, and reads
-3.4725 and 3.5025 nA at codes 27 and 28, best code 28, an error of 1 LSB,
-in 543 s. With the landed state held 3 ms again (item 34), the run
-without mismatch at slow_cold lands on code 18 at its first setting, its
-best code, at 3.4775 nA (1045 s), and slow_cold sample 4, which had
-finished at one breakpoint a period, stopped at 40.489 ms with a
-breakpoint at every edge, so it falls back to the second setting; it and
-sample 1 were stopped unfinished to make room for CI. The codes of the
-retried runs have not
-been compared with a run at the first setting, which stopped; the settings
-land on the same codes where all were run without mismatch (item 32 and
-attempt 2). The cause of the stop at the cell's fall, with no edge near,
-is not found.
+The bench then tried settings in turn where the search stopped: at
+slow_cold a breakpoint at every edge at trtol 7, then one a period at
+trtol 7, then one a period at trtol 1; at tt and fast_hot one a period at
+trtol 7, then every edge at trtol 7, then one a period at trtol 1 and
+reltol 1e-3. Whole runs of the bench so (lone runs on the CI run's
+headers, extracted dh_core, after trim, with the states after the search
+held 1 and 2 ms, item 34): slow_cold sample 3 lands on code 18 at its
+first setting and reads folds of 3.4275, 3.4825 and 3.5475 nA at codes 18
+to 20, best code 19, an error of 1 LSB, in 1270 s of CPU; fast_hot sample
+4 stops at its first setting at 1.794 ms, lands on code 27 at its second,
+a breakpoint at every edge, and reads 3.4725 and 3.5025 nA at codes 27 and
+28, best code 28, an error of 1 LSB, in 543 s. With the landed state held
+3 ms again (item 34), the run without mismatch at slow_cold lands on code
+18 at its first setting, its best code, at 3.4775 nA (1045 s).
+
+In the next whole CI run every search finished at one of the settings:
+slow_cold samples 1 and 4 and fast_hot samples 4 and 6 stopped at their
+first (slow_cold sample 4 at 40.489 ms with a breakpoint at every edge,
+where one a period had finished it before) and landed on codes 17, 19, 27
+and 26 at a later one, at 3.4725, 3.4675, 3.4725 and 3.4525 nA. Sign-off
+gave these four runs no value, because it voids a run that prints an
+ngspice error, and the bench had printed the first search's stop. A bench
+that hid the stop would work round that rule, so the bench now searches
+once, at a breakpoint at every edge at slow_cold and one a period
+elsewhere, the settings that finished the most runs at each corner, and a
+sample whose search stops gives no figure; ith_high_trimmed stands in
+signoff/pending with the 26 figures and these four. The retried codes have
+not been compared with a run at the first setting, which stopped; the
+settings land on the same codes where all were run without mismatch (item
+32 and attempt 2). The cause of the stop at the cell's fall, with no edge
+near, is not found; it is the next thing to find for this row.
 
 
 34. The high state not found from a state taken 1 ms after the search

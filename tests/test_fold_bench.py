@@ -100,13 +100,11 @@ def test_two_passes_meet_on_the_nominal_step(tmp_path):
 
 
 def test_every_search_setting_names_a_breakpoint_source():
-    for corner, steps in trim.SEARCH_STEPS.items():
-        assert steps, corner
-        for breakpoints, trtol, reltol in steps:
-            assert breakpoints in trim.BREAKPOINTS
-            assert trtol >= 1 and 0 < reltol <= 1e-3
+    for corner, (breakpoints, trtol, reltol) in trim.SEARCH_STEPS.items():
+        assert breakpoints in trim.BREAKPOINTS, corner
+        assert trtol >= 1 and 0 < reltol <= 1e-3
 
 
-def test_slow_cold_starts_with_a_breakpoint_at_every_edge():
-    assert trim.SEARCH_STEPS["slow_cold"][0][0] == "edges"
-    assert trim.SEARCH_STEPS["other"][0][0] == "period"
+def test_slow_cold_searches_with_a_breakpoint_at_every_edge():
+    assert trim.SEARCH_STEPS["slow_cold"][0] == "edges"
+    assert trim.SEARCH_STEPS["other"][0] == "period"

@@ -51,15 +51,14 @@ of the input from the settled state at zero input, in 50 pA steps to near
 the fold and then in 5 pA steps (1 pA for the MSB step), each point solved
 from the one before (revision C, `benches/folds.py`).
 
-The table gives the figures of the whole CI run on the first fold benches
-(`.ci/run` on this machine, the extracted dh_core and the schematics of the
-other leaves with estimated wire loads between them), without mismatch and
-before trim unless the row says otherwise. That run was stopped after about
-an hour, once its trim, hyst, model, hold and delay runs had ended and while
-dnl ran, so the function, ramp and agree rows come from the last green CI
-run before the fold benches, on the same netlists; those benches have not
-changed since. The rows marked "lone run" come from single runs of the bench
-at that corner outside CI.
+The table gives the figures of the last whole CI run (`.ci/run` on this
+machine, on the extracted dh_core and the schematics of the other leaves
+with estimated wire loads between them), without mismatch and before trim
+unless the row says otherwise. That run took 6096 s and failed on the four
+trim samples and the dnl sample given below. The ramp, agree and function
+rows read as in the last green CI run before the fold benches. The rows
+marked "lone run" come from single runs of the bench at that corner outside
+CI.
 
 | Figure | tt | slow_cold | fast_hot | Limit | Bench |
 |---|---|---|---|---|---|
@@ -71,31 +70,32 @@ at that corner outside CI.
 | High and low state held 20 ms at 2.5 nA | 1 and 1 | 1 and 1 | 1 and 1 | 1 | hold |
 | Supply power, high and low state at 2.5 nA | 46.5 nW, 36.8 nW | 42.1 nW, 33.1 nW | 53.8 nW, 42.7 nW | 80 nW at tt | hold |
 | Delay, 0 to 5 nA step | 0.55 ms | 0.56 ms | 0.53 ms | 1 ms | delay |
-| Thresholds at 0.1 nA/ms, last green CI run | 3.25 nA, 1.19 nA | 3.48 nA, 1.40 nA | 3.04 nA, 1.26 nA | both flips | ramp |
-| Thresholds from DC sweeps, last green CI run | 3.14 nA, 1.24 nA | | | | agree |
-| Ramp against DC, last green CI run | 9.06% | | | 1% | agree |
-| Code landed and pattern after trim, last green CI run | 20, correct | 18, correct | 27, correct | correct | function |
-| Code landed, and Ith,high there from its fold, after trim | 20, 3.4525 nA | 18, 3.4775 nA (lone run) | 27, 3.4475 nA | 3.36 to 3.64 nA | trim |
-| Best code from the folds, and the search's error | 21, 1 LSB | 18, 0 LSB (lone run) | 28, 1 LSB | 1 LSB | trim |
-| Ith,high after trim, 10 mismatch samples | 3.4275 to 3.4775 nA (10 runs) | 3.4325 to 3.4775 nA (4 runs) | 3.4375 to 3.4825 nA (8 runs) | 3.36 to 3.64 nA | trim |
-| Search against best code, same samples | 0 LSB in 3, 1 LSB in 7 | 0 LSB in 1, 1 LSB in 3 | 0 LSB in 2, 1 LSB in 6 | 1 LSB | trim |
-| Drift of Ith,high over 0 to 70 C after a trim at 27 C | 0.29% (lone run, code 20) | 0.14% (lone run, code 18) | 0.43% (lone run, code 28) | 4% | drift |
+| Thresholds at 0.1 nA/ms | 3.25 nA, 1.19 nA | 3.48 nA, 1.40 nA | 3.04 nA, 1.26 nA | both flips | ramp |
+| Thresholds from DC sweeps | 3.14 nA, 1.24 nA | | | | agree |
+| Ramp against DC | 9.06% | | | 1% | agree |
+| Code landed and pattern after trim | 20, correct | 18, correct | 27, correct | correct | function |
+| Code landed, and Ith,high there from its fold, after trim | 20, 3.4525 nA | 18, 3.4775 nA | 27, 3.4475 nA | 3.36 to 3.64 nA | trim |
+| Best code from the folds, and the search's error | 21, 1 LSB | 18, 0 LSB | 28, 1 LSB | 1 LSB | trim |
+| Ith,high after trim, 10 mismatch samples | 3.4275 to 3.4775 nA (10 runs) | 3.4225 to 3.4825 nA (8 runs) | 3.4375 to 3.4825 nA (8 runs) | 3.36 to 3.64 nA | trim |
+| Search against best code, same samples | 0 LSB in 3, 1 LSB in 7 | 0 LSB in 1, 1 LSB in 7 | 0 LSB in 2, 1 LSB in 6 | 1 LSB | trim |
+| Drift of Ith,high over 0 to 70 C after a trim at 27 C | 0.29% (code 20) | 0.14% (code 18) | 0.43% (code 28) | 4% | drift |
 | MSB step error, folds at codes 0, 15, 16 and 31 | -0.015 LSB (lone run) | | | 0.5 LSB at 3 sigma | dnl |
+| MSB step error over 29 of 30 mismatch samples, mean +-3 sigma | -0.299 to +0.439 LSB | | | 0.5 LSB | dnl |
 | Ith,high at mid code, model and transistors | 3.216 nA, 3.2225 nA | 3.355 nA, 3.3525 nA | 2.898 nA, 2.9225 nA | | model |
 | Model error | 0.20% | 0.06% | 0.82% | 5% | model |
 | Input noise, estimate from .noise | 2.44 pA rms | 2.66 pA rms | 2.07 pA rms | | model |
 
 In that run the trim search, a transient of the whole channel with the
-co-simulated logic, stopped with 'timestep too small' in 6 of the 10
-mismatch samples at slow_cold and 2 of the 10 at fast_hot, and the runs
-that the table counts are those that gave a figure. The fold reader refused
-the records of four of the first six dnl samples there, and those of ten of
-the 30 hyst samples in the project's CI run of the same sources, for a step
-a few parts in a million over its nominal size. That CI run took 4749 s
-and failed on those runs and on the drift run at slow_cold, whose search
-stopped the same way. The causes and fixes are in `doc/failures.rst`
-(items 30 and 33); the bench now tries the search again at other step
-settings where it stops. The ramp rows show the lag of a
+co-simulated logic, stopped with 'timestep too small' in slow_cold samples 1
+and 4 and fast_hot samples 4 and 6. The bench then searched again at other
+step settings and found codes for them, but sign-off voids a run that
+prints ngspice's stop, so those four gave no value and ith_high_trimmed
+stands in `signoff/pending` with its 26 figures; the bench now searches
+once (`doc/failures.rst`, item 33). dnl sample 27 stopped its 1 pA
+approach 1 pA before its 5 pA one, which the bench now accepts (item 35);
+rerun alone it gives +0.107 LSB. An earlier CI run of the fold benches
+lost hyst and dnl records to a step a few parts in a million over its
+nominal size (item 30). The ramp rows show the lag of a
 ramp behind the fold: at tt the 0.25 nA/ms ramps of the agree bench read
 Ith,high 9.06% above DC, and at fast_hot the DC width of 1.60 nA lies
 0.10 nA inside the 1.5 nA limit (design review, finding C2). The search
@@ -109,8 +109,8 @@ clock. The three planted faults were caught in the last green CI run, on
 ramps: in_mirror_copy read widths of 1.40 nA, 1.32 nA and 1.23 nA at tt,
 slow_cold and fast_hot, and iw_dac_swap 1.56 nA, 1.48 nA and 1.40 nA, each
 failing the width row at one corner or more, and sar_decision failed the
-logic bench. In the project's CI run of the first fold benches sign-off's
-fault check passed all three again; its widths were not read here.
+logic bench. In the last CI run, on folds, sign-off's fault check caught
+all three again (285 s); its widths were not read here.
 
 The drawn dh_core passes DRC and LVS, takes 1284 um2, and its Igain is
 1.999 times its bias at every corner on the extracted netlist (`signoff run
@@ -123,17 +123,16 @@ match in netgen with the kit's set-up, and a planted slip of one strip to
 the wrong bit fails it. The channel's benches simulate the schematic of
 ith_dac, because an operating point of the drawn array had not converged
 after 16 minutes of ngspice.
-Over mismatch at tt, the first `signoff sim` of the hyst bench on folds
-gave a figure for 20 of its 30 samples (the other ten had records refused
-for a rounded step, item 30): their untrimmed Ith,high spreads by 4.08% (sigma over
+Over mismatch at tt, all 30 samples of the hyst bench give a figure in
+the last CI run: their untrimmed Ith,high spreads by 3.69% (sigma over
 mean), over the 3.33% of the stretch row, and their width has a mean of
-1.950 nA and a sigma of 0.137 nA (extracted dh_core, before trim). On
-ramps, before the folds, the row's 30 samples of the dnl bench gave an MSB
-step error of -0.294 to +0.417 LSB at mean +-3 sigma (`signoff sim`
-outside CI), inside the 0.5 LSB limit. No bench is cut in CI now: trim,
-drift and dnl run every sample that their rows name, and the CPU of a run
-of each bench is in `doc/design_review.rst` (CPU). Every open row is in
-`signoff/pending` with its reason.
+1.944 nA, a sigma of 0.125 nA and a lowest value of 1.655 nA (extracted
+dh_core, before trim). No bench is cut in CI now: trim, drift and dnl run
+every sample that their rows name, and the CPU of a run of each bench is
+in `doc/design_review.rst` (CPU). The last CI run took 6096 s on eight
+cores, over the 90 minutes that CI aims at; the trim runs at slow_cold take
+about 1100 to 1400 s of CPU each. Every open row is in `signoff/pending`
+with its reason.
 
 The block runs `make units`, `make crossings` and `make unit-mc` pass at
 every corner and crossing. Their figures, and the open findings, are in
