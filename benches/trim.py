@@ -157,10 +157,10 @@ def deck(drift, breakpoints="period"):
 class Search:
     """The search transient, paused after the search while the bench holds codes."""
 
-    def __init__(self, folder, text, vdd, temp=None, trtol=7, reltol=1e-4, name="trim"):
+    def __init__(self, folder, text, vdd, temp=None, trtol=7, reltol=1e-4):
         self.folder = Path(folder)
         self.vdd = vdd
-        self.session = folds.Session(folder, name, text)
+        self.session = folds.Session(folder, "trim", text)
         self.time = 0.0
         self.stop = None
         self.levels = {}
@@ -266,26 +266,8 @@ def fold_at(search, code, low, high, reference, vdd, temp=None):
 # Benches
 # ---------------------------------------------------------------------------
 
-def searched(folder, drift, vdd, temp=None):
-    """The paused search and its landed code, at the corner's step settings."""
-    breakpoints, trtol, reltol = SEARCH_STEPS.get(os.environ.get("SIGNOFF_CORNER", ""), SEARCH_STEPS["other"])
-    search = Search(folder, deck(drift, breakpoints), vdd, temp, trtol, reltol)
-    try:
-        return search, search.search()
-    except RuntimeError:
-        search.session.stop()
-        raise
-
-
-def trim(folder, vdd):
-    search, code = searched(folder, False, vdd)
-    try:
-        return trimmed(search, code, vdd)
-    finally:
-        search.session.stop()
-
-
-def trimmed(search, code, vdd):
+def trim(search, vdd):
+    code = search.search()
     low = search.state(code)
     high = folds.high_state(search.folder, os.environ, vdd, folds.WIDTH_CODE, code, low)
     lows = {code: low}
@@ -313,8 +295,8 @@ def trimmed(search, code, vdd):
     return figures
 
 
-def drift(folder, vdd):
-    search, code = searched(folder, True, vdd, TRIM_TEMP)
+def drift(search, vdd):
+    code = search.search()
     low = search.state(code)
     search.close()
     high = folds.high_state(search.folder, os.environ, vdd, folds.WIDTH_CODE, code, low)
@@ -347,10 +329,12 @@ def main(argv=None):
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     wall = time.monotonic()
+    breakpoints, trtol, reltol = SEARCH_STEPS.get(os.environ.get("SIGNOFF_CORNER", ""), SEARCH_STEPS["other"])
+    search = Search(folder, deck(args.drift, breakpoints), vdd, TRIM_TEMP if args.drift else None, trtol, reltol)
     try:
-        bench = drift if args.drift else trim
-        figures = bench(folder, vdd)
+        figures = drift(search, vdd) if args.drift else trim(search, vdd)
     except (RuntimeError, SweepError, OSError) as error:
+        search.session.stop()
         print(f"trim.py: {error}", file=sys.stderr)
         return 1
 
