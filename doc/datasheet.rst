@@ -95,6 +95,8 @@ section 5 sit at their ends.
      - current source with 10 GOhm in parallel with 10 pF
    * - Trim clock
      - 4.096 kHz
+   * - Supply at its level to ``start`` of the search
+     - 5 ms or more (section 3)
    * - Iwidth code w
      - 100b (2.0 nA) for the characteristics of section 5
 
@@ -111,6 +113,13 @@ only at the start of a reset phase, MSB first, and ``done`` rises after the
 fifth trial. The search lands on the last code whose Ith,high is below
 3.5 nA, or on code 0 when every code lies above it. A ``start`` during a
 search or after ``done`` is ignored, and only ``rst_n`` re-arms the search.
+
+The search must start no earlier than 5 ms after the supply reaches its
+level, and ``out`` is not valid before then. The cell can come up high from
+the supply ramp, and at slow_cold it fell 3.05 ms after a 1 ms ramp from 0 V
+began (lone run of the trim bench with code 17 held, schematic, no
+mismatch). The trim and function benches pulse ``start`` 5 ms after the
+supply reaches its level.
 
 .. list-table::
    :header-rows: 1
@@ -182,14 +191,13 @@ figures of lone runs of both benches (``signoff sim``).
 4 Legal pin settings
 --------------------
 
-Ith,low must stay at 0.5 nA or more, or the cell never resets. From the
-design values of the two arrays, each Iwidth code needs at least the Ithresh
-code below. These pairs are computed from the design values. The legal bench,
-a row of sign-off, checks the pair nearest its edge at mid code, w = 111b with t = 10000b, where
-the design Ith,low is 0.75 nA. From a supply ramp, its input rises to 5 nA,
-holds at 2.5 nA, falls to 0.5 nA, holds at 2.5 nA and rises again, and out
-followed every event at tt, slow_cold and fast_hot (lone runs of the legal
-bench, schematic, no mismatch, untrimmed).
+The thresholds in this datasheet are currents of the sensor's current
+source, without the current of its 10 GOhm shunt. The cell resets only while
+Ith,low exceeds the source's current at zero signal, which is the sensor's
+dark current, and once set it never resets while Ith,low lies at or below
+that current. The pairs below keep a design Ith,low of 0.5 nA or more as a
+margin above it. Each Iwidth code needs at least the Ithresh code in the
+table below.
 
 .. list-table::
    :header-rows: 1
@@ -209,6 +217,20 @@ bench, schematic, no mismatch, untrimmed).
    * - 7
      - 2.75
      - 12
+
+The table is computed from the design values. On transistors the Ithresh
+array gives less than its design value (section 8), so Ith,low is lower. At
+tt Ith,high at code 0 is 2.2925 nA (lone run of the dnl bench, extracted
+dh_core, no mismatch), and the hyst bench reads a width of 1.966 nA at mid
+code (last CI run). With that width the pair w = 100b, t = 0 puts Ith,low
+under 0.5 nA at tt. Ith,low at code 0 has not been read as a fold.
+
+The legal bench, a row of sign-off, checks the pair nearest its edge at mid
+code, w = 111b with t = 10000b, where the design Ith,low is 0.75 nA. From a
+supply ramp, its input rises to 5 nA, holds at 2.5 nA, falls to 0.5 nA,
+holds at 2.5 nA and rises again, and out followed every event at tt,
+slow_cold and fast_hot (lone runs of the legal bench, schematic, no
+mismatch, untrimmed).
 
 5 Characteristics
 -----------------
