@@ -117,8 +117,8 @@ search or after ``done`` is ignored, and only ``rst_n`` re-arms the search.
 The search must start no earlier than 5 ms after the supply reaches its
 level, and ``out`` is not valid before then. The cell can come up high from
 the supply ramp, and at slow_cold it fell 3.05 ms after a 1 ms ramp from 0 V
-began (lone run of the trim bench with code 17 held, schematic, no
-mismatch, untrimmed). The trim and function benches pulse ``start`` 5 ms after the
+began (lone run of the trim bench with code 17 held, schematic, no mismatch,
+untrimmed). The trim and function benches pulse ``start`` 5 ms after the
 supply reaches its level.
 
 .. list-table::
@@ -222,8 +222,9 @@ The table is computed from the design values. On transistors the Ithresh
 array gives less than its design value (section 8), so Ith,low is lower. At
 tt Ith,high at code 0 is 2.2925 nA (lone run of the dnl bench, extracted
 dh_core, no mismatch, untrimmed), and the hyst bench reads a width of
-1.966 nA at mid code (last CI run, extracted dh_core, before trim). With that width the pair w = 100b, t = 0 puts Ith,low
-under 0.5 nA at tt. Ith,low at code 0 has not been read as a fold.
+1.966 nA at mid code (last CI run, extracted dh_core, before trim). With
+that width the pair w = 100b, t = 0 puts Ith,low under 0.5 nA at tt. Ith,low
+at code 0 has not been read as a fold.
 
 The legal bench, a row of sign-off, checks the pair nearest its edge at mid
 code, w = 111b with t = 10000b, where the design Ith,low is 0.75 nA. From a

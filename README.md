@@ -131,12 +131,12 @@ dh_core, before trim). No bench is cut in CI now: trim, drift and dnl run
 every sample that their rows name, and the CPU of a run of each bench is
 in `doc/design_review.rst` (CPU). The last CI run took 6096 s on eight
 cores, over the 90 minutes that CI aims at; the trim runs at slow_cold take
-about 1100 to 1400 s of CPU each. A later whole run of `.ci/run` on a machine that
-took about twice the CPU for the same decks lasted 12500 s and went red
-only where sign-off's time-outs stopped the function and legal benches at
-slow_cold and three slow_cold trim samples. Its hyst, model and nominal trim
-figures matched those above. Every open row is in `signoff/pending`
-with its reason.
+about 1100 to 1400 s of CPU each. A later whole run of `.ci/run` on a
+machine that took about twice the CPU for the same decks lasted 12500 s and
+went red only where sign-off's time-outs stopped the function and legal
+benches at slow_cold and three slow_cold trim samples. Its hyst, model and
+nominal trim figures matched those above. Every open row is in
+`signoff/pending` with its reason.
 
 The block runs `make units`, `make crossings` and `make unit-mc` pass at
 every corner and crossing. Their figures, and the open findings, are in
