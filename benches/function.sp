@@ -40,7 +40,12 @@ btest   iin   0     i = 3.5n * v(apply_a) / {vdd}
 * Trim logic
 * ---------------------------------------------------------------------------
 
-* The 4.096 kHz clock stays digital, so its edges set no analog time points.
+* The 4.096 kHz clock is digital. The transient runs at trtol 7, which
+* ngspice holds at 1 where an XSPICE model is present unless xtrtol is
+* set, with an analog breakpoint at every clock edge and 1 ns after it, as
+* the trim bench's search at slow_cold (doc/failures.rst, item 36).
+vbrk    brk   0  pulse(0 1 0 1n 1n {0.5/4096 - 1n} {1/4096})
+rbrk    brk   0  1G
 vosc    oscin 0  dc 0
 aclk    oscin clk  clock
 .model clock d_osc(cntl_array=[-1 1] freq_array=[4096 4096] duty_cycle=0.5
@@ -76,6 +81,8 @@ xload  outb out vdb 0  sg13g2_buf_1
 .option method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-18 noopiter itl4=100 trtol=2
 
 .control
+set xtrtol=7
+option trtol=7
 save v(out) v(high) v(low) v(t4_a) v(t3_a) v(t2_a) v(t1_a) v(t0_a) v(done_a) v(apply_a)
 tran 10u 60m 0 50u
 wrdata function.dat v(t4_a) v(t3_a) v(t2_a) v(t1_a) v(t0_a) v(apply_a) v(done_a) v(out)

@@ -32,8 +32,12 @@ MORE_CODES  = 4
 # (doc/failures.rst, item 31). At zero input the cell has its low state
 # alone, so the state of a further code, taken before it has fully settled,
 # still leads DC to that state as the nodesets of its sweep. The state of
-# the landed code also seeds the high state's source stepping, which failed
+# the landed code also seeds the high state, whose source stepping failed
 # from a state taken 1 ms after the search (item 34), so it settles 3 ms.
+# The high state now comes from a step of the input in a transient of its
+# own (folds.high_by_step), which took 81, 114 and 50 s at tt, slow_cold and
+# fast_hot against 98, 228 and 90 s for source stepping, with the same folds
+# (doc/failures.rst, item 36).
 CLOCK       = 1 / 4096
 SEARCH_END  = 42e-3
 HOLD        = 3e-3
@@ -266,12 +270,25 @@ def fold_at(search, code, low, high, reference, vdd, temp=None):
 # Benches
 # ---------------------------------------------------------------------------
 
-def trim(search, vdd):
+def with_mismatch(header):
+    """True for a run of a mismatch sample, whose header takes the kit's
+    mismatch sections."""
+    return any(line.startswith(".lib") and "_mismatch" in line
+               for line in Path(header).read_text().splitlines())
+
+
+def trim(search, vdd, landed_only=False):
+    """The landed code's fold, then, unless landed_only, those of its
+    neighbours until two of them bracket the target."""
     code = search.search()
     low = search.state(code)
-    high = folds.high_state(search.folder, os.environ, vdd, folds.WIDTH_CODE, code, low)
+    high = folds.high_by_step(search.folder, os.environ, vdd, folds.WIDTH_CODE, code, low)
     lows = {code: low}
     ith = {code: fold_at(search, code, low, high, low, vdd)}
+    if landed_only:
+        search.close()
+        print(f"code {code:2d}: Ith,high {ith[code]:.4f} nA", file=sys.stderr)
+        return {"ith_high_na": ith[code], "code": code, "folds": 1}
     while bracket(ith) is None:
         if len(ith) > MORE_CODES:
             raise RuntimeError(f"no two neighbouring codes bracket {TARGET_NA} nA: {describe(ith)}")
@@ -299,7 +316,7 @@ def drift(search, vdd):
     code = search.search()
     low = search.state(code)
     search.close()
-    high = folds.high_state(search.folder, os.environ, vdd, folds.WIDTH_CODE, code, low)
+    high = folds.high_by_step(search.folder, os.environ, vdd, folds.WIDTH_CODE, code, low)
     reference = fold_at(search, code, low, high, low, vdd, TRIM_TEMP)
     figures = {"code": code, f"ith_high_{TRIM_TEMP}c_na": reference}
     worst = 0.0
@@ -332,7 +349,11 @@ def main(argv=None):
     breakpoints, trtol, reltol = SEARCH_STEPS.get(os.environ.get("SIGNOFF_CORNER", ""), SEARCH_STEPS["other"])
     search = Search(folder, deck(args.drift, breakpoints), vdd, TRIM_TEMP if args.drift else None, trtol, reltol)
     try:
-        figures = drift(search, vdd) if args.drift else trim(search, vdd)
+        # A mismatch sample is judged on Ith,high at its landed code alone
+        # (ith_high_trimmed); the best code is judged without mismatch
+        # (trim_search), so only those runs fold the neighbouring codes.
+        figures = drift(search, vdd) if args.drift else \
+            trim(search, vdd, landed_only=with_mismatch(os.environ["SIGNOFF_HEADER"]))
     except (RuntimeError, SweepError, OSError) as error:
         search.session.stop()
         print(f"trim.py: {error}", file=sys.stderr)

@@ -295,9 +295,9 @@ at tt the 0.25 nA/ms ramps of the agree bench read 9.06% off its DC
 sweeps. At fast_hot the DC width of 1.602 nA lies 0.10 nA inside its
 1.5 nA limit.
 
-After the search, the trim bench reads the fold at the landed code and at
-its neighbours until two neighbouring codes bracket 3.5 nA, and names the
-best code from those folds. The table gives the runs without mismatch
+After the search, the trim bench reads the fold at the landed code and, in
+the runs without mismatch, at its neighbours until two neighbouring codes
+bracket 3.5 nA, and names the best code from those folds. The table gives the runs without mismatch
 (the same CI run, extracted dh_core, after trim).
 
 .. list-table::
@@ -330,8 +330,10 @@ slow_cold samples 1 and 4 and fast_hot samples 4 and 6 stopped with
 'timestep too small' at the corner's step settings; searched again at other
 settings they landed at 3.4725, 3.4675, 3.4725 and 3.4525 nA, but sign-off
 voids such a run, and the bench now searches once (doc/failures.rst, item
-33). The search lands one code under the best code in most runs, within
-the row's 1 LSB.
+33). In that run the mismatch runs also read the folds of the neighbouring
+codes, which give the row of the search against the best code; they now
+read the landed code's fold alone (item 36). The search lands one code
+under the best code in most runs, within the row's 1 LSB.
 
 .. list-table::
    :header-rows: 1

@@ -781,3 +781,56 @@ bracket; a fold read so lies at most 5 pA, 0.09 LSB, under the fine
 sweep's bracket, and in sample 27 1 pA under it. Rerun so (lone run on the
 CI run's header), sample 27 reads code 31 at 4.2595 nA and gives an MSB
 step error of +0.107 LSB.
+
+
+36. The whole CI run over its time on a slower machine
+-------------------------------------------------------
+
+A whole run of `.ci/run` on a machine that took about twice the CPU for the
+same decks lasted 12500 s, and the project's CI stopped at its 7200 s
+limit. The trim bench's 33 runs and drift's 3 make about half of the CPU:
+the search is a 42 ms transient of the whole channel with the co-simulated
+logic, and a slow_cold run took up to 2975 s. In a scratch deck of the
+search alone at tt (lone, no mismatch), 10457 time points took 772 s, and
+of the 8118 points saved about 700 fell within 200 us of each code change
+and 250 to 380 about each flip of the cell, against some 32 a millisecond
+elsewhere. Device evaluation took 88% of the time.
+
+Cheaper step settings for the search, each a scratch run at tt unless
+named: a charge tolerance of 1e-16 C took 6762 points and 570 s and landed
+on code 20 as before, and on code 27 at fast_hot, but stopped with
+'timestep too small' at node iref at the first code change at slow_cold
+(6.226 ms), with a breakpoint at every edge or one a period; 1e-17 C took
+9381 points. reltol 1e-3, a charge tolerance of 1e-15 C, abstol 1e-14 or
+1e-13 A, trtol 20 or 50, and reltol 3e-4 each stopped with 'timestep too
+small', mostly at node iref, at the cell's fall after the supply ramp
+(about 2.5 ms) or at the first code change. Gear orders 3 and 4 gave the
+same points as order 2. Loosening the tolerances after a pause at 6.2 ms,
+once the supply ramp was over, stopped the run at the code change that
+followed the pause at any trtol above 1 (as in item 31). Started from an
+operating point solved from the nodesets of a settled state, in place of
+the supply ramp, the search took 8870 points and 631 s and landed on code
+20; not taken, because each sample would need a settled state of its own
+first. Driving the code pins without the kit buffers took 6211 points
+against 6762, so the buffers' edges are not the cost. The search keeps
+its step settings.
+
+What was changed instead. A mismatch run of the trim bench now reads the
+fold at its landed code alone, the figure that ith_high_trimmed judges;
+the best code, and with it the folds of the neighbouring codes, is judged
+by trim_search in the runs without mismatch only. In the whole run the
+neighbours had taken 117 to 436 s of a sample's run. The high state that
+the folds of the trim and drift benches land in is now found by stepping
+the input to 6 nA in a transient of 3 ms from the landed code's state, in
+place of source stepping at 6 nA: on the states of that whole run's runs
+without mismatch it took 81, 114 and 50 s at tt, slow_cold and fast_hot
+against 98, 228 and 90 s, and the folds at the landed codes read 3.4525,
+3.4775 and 3.4475 nA as before; on the states of mismatch sample 2 it took
+87, 124 and 60 s, and the folds read 3.4275, 3.4525 and 3.4675 nA as
+before (lone runs, extracted dh_core, after trim). The function bench ran its whole 60 ms transient at trtol 1, which
+ngspice holds for XSPICE models unless xtrtol is set; it now runs at trtol
+7 with a breakpoint at every clock edge, as the trim search at slow_cold,
+and at slow_cold it landed on code 18 and read its pattern correct in 34
+minutes of wall time with up to eight other runs on the machine, where in
+the whole run it had not finished within its 40 minutes. The time limits
+of trim, function and legal were raised to 70, 60 and 20 minutes.

@@ -100,6 +100,10 @@ ramp behind the fold: at tt the 0.25 nA/ms ramps of the agree bench read
 Ith,high 9.06% above DC, and at fast_hot the DC width of 1.60 nA lies
 0.10 nA inside the 1.5 nA limit (design review, finding C2). The search
 lands one code under the best code in most runs, within the row's 1 LSB.
+The mismatch runs of the trim bench now read the fold at the landed code
+alone, the figure that ith_high_trimmed judges, so the row of the search
+against the best code over the samples comes from that run only
+(`doc/failures.rst`, item 36).
 
 The logic testbench around `sar_trim` reports no failed check and the reset
 test in Icarus no unknown output. The stock OpenROAD flow routes `sar_trim`
