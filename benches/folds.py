@@ -356,47 +356,31 @@ def nodesets(low, high_reference, low_reference):
     return "\n".join(lines) + "\n"
 
 
-# Ways to solve a single point in the high state where Newton from its
-# nodesets fails, tried in turn: source stepping at the sweeps' reltol, then
-# with gmin stepping before it, then at the benches' reltol. Source stepping
-# at 1e-4 alone failed at tt and slow_cold.
+# Ways to solve the single high point, tried in turn: source stepping at the
+# sweeps' reltol, then with gmin stepping before it, then at the benches'
+# reltol. Source stepping at 1e-4 alone failed at tt and slow_cold.
 HIGH_OPTIONS = (("optran 1 0 1 0 10u 0", "option reltol=1e-3"),
                 ("optran 1 1 1 0 10u 0", "option reltol=1e-3"),
                 ("optran 1 1 1 0 10u 0",))
 
 
-@dataclass(frozen=True)
-class Step:
-    """The supplies at their level from the start, the code held, and the
-    input stepped to the high input at EDGE: a transient from a settled
-    state at zero input, solved first as an operating point from its
-    nodesets."""
-    code: int
-
-    @staticmethod
-    def supplies():
-        return "", ""
-
-    @staticmethod
-    def base():
-        return [(0, 0), (EDGE, 0), (2 * EDGE, HIGH_INPUT)]
-
-    def pin(self, bit, vdd):
-        return [(0, vdd if self.code >> bit & 1 else 0.0)]
-
-
-def high_by_step(folder, environment, vdd, width_code, code, low, name="high"):
-    """The high state at the high input, from a transient that steps the input
-    from zero in the low state, for benches whose own transient has no high
-    phase. Only the input is above Ith,high there, so the cell has its high
-    state alone; it flips within a millisecond of the step, and the state is
-    written HIGH_HOLD after it, as the settling transient's is. Only the
+def high_state(folder, environment, vdd, width_code, code, low, name="high"):
+    """The high state at the high input, by source stepping from the low state's
+    nodesets, for benches whose transient has no high phase. Only the input is
+    above Ith,high there, so the cell has its high state alone, and only the
     cell's nodes of it are used, as the swing of the high nodesets."""
     (Path(folder) / f"{name}_nodesets.sp").write_text(nodesets(low, low, low))
-    text = deck(f"high: channel at code {code}, the input stepped to {HIGH_INPUT} nA", environment, vdd,
-                width_code, code, Step(code), extra=f".include {name}_nodesets.sp\n")
+    text = deck(f"high: channel at code {code}, the high state at {HIGH_INPUT} nA", environment, vdd,
+                width_code, code, extra=f".include {name}_nodesets.sp\n")
     with Session(folder, name, text) as session:
-        session.run("save v(out)", f"tran 10u {2 * EDGE + HIGH_HOLD:.9g} 0 50u", f"wrnodev {name}.ic")
+        for options in HIGH_OPTIONS:
+            lines = session.run(*options, f"alter vbase dc = {HIGH_INPUT}", "dc vx 0 0 1",
+                                sweep=True)
+            if not any(stopped(line) for line in lines):
+                break
+        else:
+            raise RuntimeError(f"no high state at code {code} and {HIGH_INPUT} nA")
+        session.run(f"wrnodev {name}.ic")
         session.close()
     high = read_state(Path(folder) / f"{name}.ic")
     check_state(high, vdd, True, f"the high state at code {code}")
@@ -579,8 +563,8 @@ class Channel:
 
     def land(self, fine, high, direction, points):
         """Points past the fold, from nodesets of the state that is left there. Where
-        Newton does not reach it from them, the point is solved by stepping
-        (HIGH_OPTIONS), since the cell has that state alone there."""
+        Newton does not reach it from them, the point is solved by stepping as the
+        high state is (HIGH_OPTIONS), since the cell has that state alone there."""
         self.use_state(high)
         start = 2 * fine.input(fine.last) - fine.input(fine.last - 1)
         for options in ((),) + HIGH_OPTIONS:

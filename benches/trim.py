@@ -32,12 +32,8 @@ MORE_CODES  = 4
 # (doc/failures.rst, item 31). At zero input the cell has its low state
 # alone, so the state of a further code, taken before it has fully settled,
 # still leads DC to that state as the nodesets of its sweep. The state of
-# the landed code also seeds the high state, whose source stepping failed
+# the landed code also seeds the high state's source stepping, which failed
 # from a state taken 1 ms after the search (item 34), so it settles 3 ms.
-# The high state now comes from a step of the input in a transient of its
-# own (folds.high_by_step), which took 81, 114 and 50 s at tt, slow_cold and
-# fast_hot against 98, 228 and 90 s for source stepping, with the same folds
-# (doc/failures.rst, item 36).
 CLOCK       = 1 / 4096
 SEARCH_END  = 42e-3
 HOLD        = 3e-3
@@ -282,7 +278,7 @@ def trim(search, vdd, landed_only=False):
     neighbours until two of them bracket the target."""
     code = search.search()
     low = search.state(code)
-    high = folds.high_by_step(search.folder, os.environ, vdd, folds.WIDTH_CODE, code, low)
+    high = folds.high_state(search.folder, os.environ, vdd, folds.WIDTH_CODE, code, low)
     lows = {code: low}
     ith = {code: fold_at(search, code, low, high, low, vdd)}
     if landed_only:
@@ -316,7 +312,7 @@ def drift(search, vdd):
     code = search.search()
     low = search.state(code)
     search.close()
-    high = folds.high_by_step(search.folder, os.environ, vdd, folds.WIDTH_CODE, code, low)
+    high = folds.high_state(search.folder, os.environ, vdd, folds.WIDTH_CODE, code, low)
     reference = fold_at(search, code, low, high, low, vdd, TRIM_TEMP)
     figures = {"code": code, f"ith_high_{TRIM_TEMP}c_na": reference}
     worst = 0.0

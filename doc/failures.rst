@@ -819,18 +819,24 @@ What was changed instead. A mismatch run of the trim bench now reads the
 fold at its landed code alone, the figure that ith_high_trimmed judges;
 the best code, and with it the folds of the neighbouring codes, is judged
 by trim_search in the runs without mismatch only. In the whole run the
-neighbours had taken 117 to 436 s of a sample's run. The high state that
-the folds of the trim and drift benches land in is now found by stepping
-the input to 6 nA in a transient of 3 ms from the landed code's state, in
-place of source stepping at 6 nA: on the states of that whole run's runs
+neighbours had taken 117 to 436 s of a sample's run. Finding the high state
+that the folds of the trim and drift benches land in by stepping the input
+to 6 nA in a transient of 3 ms from the landed code's state, in place of
+source stepping at 6 nA, was tried: on the states of that whole run's runs
 without mismatch it took 81, 114 and 50 s at tt, slow_cold and fast_hot
-against 98, 228 and 90 s, and the folds at the landed codes read 3.4525,
-3.4775 and 3.4475 nA as before; on the states of mismatch sample 2 it took
-87, 124 and 60 s, and the folds read 3.4275, 3.4525 and 3.4675 nA as
-before (lone runs, extracted dh_core, after trim). The function bench ran its whole 60 ms transient at trtol 1, which
-ngspice holds for XSPICE models unless xtrtol is set; it now runs at trtol
-7 with a breakpoint at every clock edge, as the trim search at slow_cold,
-and at slow_cold it landed on code 18 and read its pattern correct in 34
+against 98, 228 and 90 s, and on those of mismatch sample 2 87, 124 and
+60 s, with the same folds at the landed codes (lone runs, extracted
+dh_core, after trim). In the next whole CI run the operating point before
+the step did not converge for slow_cold sample 6 (Newton, gmin and source
+stepping failed, and ngspice began a transient operating point), whose high
+state source stepping had found in the run before, so the bench solves the
+high state by source stepping again.
+
+The function bench ran its whole 60 ms transient at trtol 1, which ngspice
+holds for XSPICE models unless xtrtol is set; it now runs at trtol 7 with a
+breakpoint at every clock edge, as the trim search at slow_cold. It landed
+on codes 20, 18 and 27 and read its pattern correct at tt, slow_cold and
+fast_hot (lone runs beside others, extracted dh_core), at slow_cold in 34
 minutes of wall time with up to eight other runs on the machine, where in
-the whole run it had not finished within its 40 minutes. The time limits
-of trim, function and legal were raised to 70, 60 and 20 minutes.
+the whole run it had not finished within its 40 minutes. The time limits of
+trim, function and legal were raised to 70, 60 and 20 minutes.

@@ -120,12 +120,3 @@ def test_only_a_header_with_mismatch_sections_is_a_mismatch_sample(tmp_path):
     assert not trim.with_mismatch(nominal)
     assert trim.with_mismatch(sample)
 
-
-def test_the_high_step_holds_supplies_and_code_and_steps_only_the_input():
-    text = folds.circuit(1.2, folds.WIDTH_CODE, 20, folds.Step(20))
-    lines = {line.split()[0]: line for line in text.splitlines() if line.strip()}
-    assert "pwl" not in lines["vsup"] and "pwl" not in lines["vbench"] and "pwl" not in lines["iref"]
-    assert lines["vbase"].endswith(f"pwl(0 0 {folds.EDGE:.9g} 0 {2 * folds.EDGE:.9g} {folds.HIGH_INPUT:.9g})")
-    for bit in range(folds.BITS):
-        level = 1.2 if 20 >> bit & 1 else 0
-        assert lines[f"vt{bit}"].split("pwl(")[1] == f"0 {level:.9g})"
