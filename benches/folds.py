@@ -64,8 +64,10 @@ SWEEP_OPTIONS = ("optran 0 0 0 0 10u 0", f"option reltol={SWEEP_RELTOL}")
 # again, so it first runs at reltol 1e-3, which takes half the points of
 # the benches' 1e-4 at tt. A flip of the cell that no input edge marks can
 # stop it there with 'timestep too small' (the cell comes up high after the
-# supply ramp and falls about 2 ms later), and it then runs again at 1e-4.
-SETTLE_OPTIONS = (("option reltol=1e-3",), ())
+# supply ramp and falls about 2 ms later), and it then runs again at trtol 1,
+# which passed that fall where trtol 2 stopped but takes more CPU where
+# trtol 2 passes (doc/failures.rst, item 37), and last at 1e-4.
+SETTLE_OPTIONS = (("option reltol=1e-3",), ("option reltol=1e-3", "option trtol=1"), ())
 RETRY_ITL2    = 300
 
 # A sweep that stops at a fold stops where n0 moves by several times its

@@ -27,33 +27,39 @@ MORE_CODES  = 4
 # Times in s. The search is done before SEARCH_END. The bench then holds the
 # landed code on the pins and takes its state at zero input HOLD later, and
 # each further code CHANGE after it is set. The transient pauses only after
-# the search and never before a flip of the cell: a pause during the search
+# the search and never before a fall of the cell: a pause during the search
 # stopped the run with 'timestep too small' at the next fall of the cell
-# (doc/failures.rst, item 31). At zero input the cell has its low state
-# alone, so the state of a further code, taken before it has fully settled,
-# still leads DC to that state as the nodesets of its sweep. The state of
-# the landed code also seeds the high state's source stepping, which failed
-# from a state taken 1 ms after the search (item 34), so it settles 3 ms.
+# (doc/failures.rst, item 31). A rise after a pause, the input stepped to
+# the folds' high input for the high state of a run that folds the landed
+# code alone, passed in every run tried (item 37). At zero input the cell
+# has its low state alone, so the state of a further code, taken before it
+# has fully settled, still leads DC to that state as the nodesets of its
+# sweep. The state of the landed code also seeds the high state, which
+# source stepping did not find from a state taken 1 ms after the search
+# (item 34), so it settles 3 ms.
 CLOCK       = 1 / 4096
 SEARCH_END  = 42e-3
 HOLD        = 3e-3
 CHANGE      = 2e-3
 
 # Step settings of the search at each corner: breakpoints (BREAKPOINTS),
-# trtol and reltol. One breakpoint a period at trtol 7 is the fastest
-# (item 32), but in the first whole CI run on it the search stopped with
-# 'timestep too small' in 6 of the 10 mismatch samples at slow_cold and in
-# its drift run, at or near a logic edge, and a breakpoint at every edge
-# finished those, so slow_cold runs with it (doc/failures.rst, item 33).
-# Sign-off voids a run that prints such a stop, so the bench searches once:
-# a sample whose search stops gives no figure.
+# trtol, reltol and the charge tolerance chgtol (C). One breakpoint a period
+# at trtol 7 is the fastest (item 32), but in the first whole CI run on it
+# the search stopped with 'timestep too small' in 6 of the 10 mismatch
+# samples at slow_cold, at or near a logic edge or a fall of the cell, and
+# a breakpoint at every edge finished most of those, so slow_cold runs with
+# it (doc/failures.rst, item 33). At tt and fast_hot a charge tolerance of
+# 1e-16 C in place of 1e-18 C takes about 40% off a run and gives the same
+# codes; at slow_cold it stopped the search at the first code change
+# (items 36 and 37). Sign-off voids a run that prints such a stop, so the
+# bench searches once: a sample whose search stops gives no figure.
 SEARCH_STEPS = {
-    "slow_cold": ("edges", 7, 1e-4),
-    "other":     ("period", 7, 1e-4),
+    "slow_cold": ("edges", 7, 1e-4, 1e-18),
+    "other":     ("period", 7, 1e-4, 1e-16),
 }
 # A code change after the search stopped at trtol 7 at tt, so trtol returns
-# to 1 for the rest.
-AFTER_SEARCH = ("set xtrtol=1", "option trtol=1")
+# to 1, and chgtol to the benches' 1e-18 C, for the rest.
+AFTER_SEARCH = ("set xtrtol=1", "option trtol=1", "option chgtol=1e-18")
 
 STOP        = re.compile(r"^(\d+)\s*: condition met: stop")
 SAVED       = "v(out) v(t4_a) v(t3_a) v(t2_a) v(t1_a) v(t0_a) v(done_a)"
@@ -157,7 +163,7 @@ def deck(drift, breakpoints="period"):
 class Search:
     """The search transient, paused after the search while the bench holds codes."""
 
-    def __init__(self, folder, text, vdd, temp=None, trtol=7, reltol=1e-4):
+    def __init__(self, folder, text, vdd, temp=None, trtol=7, reltol=1e-4, chgtol=1e-18):
         self.folder = Path(folder)
         self.vdd = vdd
         self.session = folds.Session(folder, "trim", text)
@@ -167,7 +173,7 @@ class Search:
         # ngspice holds trtol at 1 where an XSPICE model is present, unless
         # xtrtol is set
         setup = [f"save {SAVED}", "set numdgt=15", f"set xtrtol={trtol}", f"option trtol={trtol}",
-                 f"option reltol={reltol}"]
+                 f"option reltol={reltol}", f"option chgtol={chgtol}"]
         setup += [f"option temp={temp}"] if temp is not None else []
         self.session.run(*setup)
 
@@ -219,6 +225,19 @@ class Search:
         low = folds.read_state(self.folder / f"low{code}.ic")
         folds.check_state(low, self.vdd, False, f"the channel held at code {code}")
         return low
+
+    def high(self, code):
+        """The high state in the same transient: after the landed code's low
+        state the input steps to the folds' high input, and the state is
+        written the folds' high hold later."""
+        start, level = self.time, folds.HIGH_INPUT * 1e-9
+        self.session.run(f"alter @isens[pwl] = [ 0 0 {start:.12g} 0 {start + folds.EDGE:.12g} {level:.9g} "
+                         f"1 {level:.9g} ]")
+        self.until(start + folds.EDGE + folds.HIGH_HOLD)
+        self.session.run("wrnodev high.ic")
+        high = folds.read_state(self.folder / "high.ic")
+        folds.check_state(high, self.vdd, True, f"the high input at code {code}")
+        return high
 
     def close(self):
         self.session.close()
@@ -275,16 +294,20 @@ def with_mismatch(header):
 
 def trim(search, vdd, landed_only=False):
     """The landed code's fold, then, unless landed_only, those of its
-    neighbours until two of them bracket the target."""
+    neighbours until two of them bracket the target. A run that folds the
+    landed code alone takes the high state in its own transient; one that
+    goes on to its neighbours' low states solves it by source stepping."""
     code = search.search()
     low = search.state(code)
+    if landed_only:
+        high = search.high(code)
+        search.close()
+        ith = fold_at(search, code, low, high, low, vdd)
+        print(f"code {code:2d}: Ith,high {ith:.4f} nA", file=sys.stderr)
+        return {"ith_high_na": ith, "code": code, "folds": 1}
     high = folds.high_state(search.folder, os.environ, vdd, folds.WIDTH_CODE, code, low)
     lows = {code: low}
     ith = {code: fold_at(search, code, low, high, low, vdd)}
-    if landed_only:
-        search.close()
-        print(f"code {code:2d}: Ith,high {ith[code]:.4f} nA", file=sys.stderr)
-        return {"ith_high_na": ith[code], "code": code, "folds": 1}
     while bracket(ith) is None:
         if len(ith) > MORE_CODES:
             raise RuntimeError(f"no two neighbouring codes bracket {TARGET_NA} nA: {describe(ith)}")
@@ -311,8 +334,8 @@ def trim(search, vdd, landed_only=False):
 def drift(search, vdd):
     code = search.search()
     low = search.state(code)
+    high = search.high(code)
     search.close()
-    high = folds.high_state(search.folder, os.environ, vdd, folds.WIDTH_CODE, code, low)
     reference = fold_at(search, code, low, high, low, vdd, TRIM_TEMP)
     figures = {"code": code, f"ith_high_{TRIM_TEMP}c_na": reference}
     worst = 0.0
@@ -342,8 +365,9 @@ def main(argv=None):
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     wall = time.monotonic()
-    breakpoints, trtol, reltol = SEARCH_STEPS.get(os.environ.get("SIGNOFF_CORNER", ""), SEARCH_STEPS["other"])
-    search = Search(folder, deck(args.drift, breakpoints), vdd, TRIM_TEMP if args.drift else None, trtol, reltol)
+    breakpoints, trtol, reltol, chgtol = SEARCH_STEPS.get(os.environ.get("SIGNOFF_CORNER", ""), SEARCH_STEPS["other"])
+    search = Search(folder, deck(args.drift, breakpoints), vdd, TRIM_TEMP if args.drift else None, trtol, reltol,
+                    chgtol)
     try:
         # A mismatch sample is judged on Ith,high at its landed code alone
         # (ith_high_trimmed); the best code is judged without mismatch

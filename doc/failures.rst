@@ -840,3 +840,54 @@ fast_hot (lone runs beside others, extracted dh_core), at slow_cold in 34
 minutes of wall time with up to eight other runs on the machine, where in
 the whole run it had not finished within its 40 minutes. The time limits of
 trim, function and legal were raised to 70, 60 and 20 minutes.
+
+
+37. Settling and search transients cut by their step settings
+-------------------------------------------------------------
+
+With the whole CI run still over its time, the CPU of each run was read
+again in `signoff sim` runs beside up to eight others (extracted dh_core,
+mismatch sample numbers as in sign-off).
+
+The folds' settling transient at reltol 1e-3 and trtol 2 stopped with
+'timestep too small' at node iref at the cell's fall after the supply ramp
+(2.35 ms) in mismatch sample 2 at tt, in both dnl and hyst, and ran again
+at 1e-4: that dnl run took 561 s against 300 s for sample 1. At trtol 1 and
+reltol 1e-3 the same deck passed the fall in 71 s to 6 ms, against 59 s to
+the stop at trtol 2. Run first at trtol 1, dnl samples 1 to 4 at tt took
+319 to 331 s with no second run, with the same folds in sample 2 and code 15
+of sample 1 1 pA higher (MSB step error +0.072 against +0.089 LSB); hyst
+gave the same figures at every corner, and model the same at slow_cold. But
+where trtol 2 passes, trtol 1 takes more CPU: hyst took 160 s at tt against
+120 s, sample 1 153 s against 137 s, and 359 and 103 s at slow_cold and
+fast_hot. So the settling transient keeps trtol 2 first, and where it stops
+runs again at trtol 1 and reltol 1e-3, then at 1e-4.
+
+The trim search at tt and fast_hot now runs at a charge tolerance of
+1e-16 C (1e-18 C before), and a run that folds the landed code alone, a
+mismatch sample or drift, takes the high state by stepping the input to
+6 nA for 3 ms in the search's own transient after the landed code's low
+state, in place of source stepping. A tt sample took 337 to 354 s against
+584 to 593 s, and the run without mismatch 378 s against 629 s (same codes
+and folds: 20 and 21 at 3.4525 and 3.5125 nA); fast_hot samples 1, 2, 3
+and 5 took 270 to 314 s, and samples 4 and 6 stopped at the fall after the
+supply ramp (1.79 ms) as at 1e-18 C. Samples 1 and 2 at tt and fast_hot
+landed on the codes and folds of the run before. slow_cold keeps 1e-18 C
+and a breakpoint at every edge; with the high state so, samples 2 and 3
+took 1328 and 1381 s (codes 16 and 18, 3.4575 and 3.4275 nA; sample 2 had
+read 3.4525 nA, one fine step lower), and the drift runs gave codes 20, 18
+and 28 and 0.29%, 0.14% and 0.43% as before in 403, 1091 and 378 s.
+
+Tried and not kept, at slow_cold: one breakpoint at each logic change and
+1 and 2 ns after it, once a period, took 1145 to 1260 s a sample (source
+stepping for the high state), but stopped samples 1 and 4 at the fall after
+the supply ramp and sample 9 at 40.526 ms, which a breakpoint at every edge
+takes through. Every edge only from the supply ramp to the first code change
+and from the last decision on, and the logic changes between, stopped all
+five runs tried (the run without mismatch and samples 4 at 13.062 ms, 9 at
+6.226 ms, 1 and 2 at the fall after the supply ramp). At tt: the logic's
+bridges at 1 ns edges in place of 1 us stopped the search at the first code
+change, and with a breakpoint at every edge took 6141 time points to
+14.5 ms against 3817. In dnl the codes in the order 15, 31, 16 and 0, so
+that no change after the supply ramp turns the four low bits on, gave the
+same folds and saved about 10 s a run.

@@ -100,9 +100,9 @@ def test_two_passes_meet_on_the_nominal_step(tmp_path):
 
 
 def test_every_search_setting_names_a_breakpoint_source():
-    for corner, (breakpoints, trtol, reltol) in trim.SEARCH_STEPS.items():
+    for corner, (breakpoints, trtol, reltol, chgtol) in trim.SEARCH_STEPS.items():
         assert breakpoints in trim.BREAKPOINTS, corner
-        assert trtol >= 1 and 0 < reltol <= 1e-3
+        assert trtol >= 1 and 0 < reltol <= 1e-3 and 0 < chgtol <= 1e-16
 
 
 def test_slow_cold_searches_with_a_breakpoint_at_every_edge():
