@@ -51,7 +51,7 @@ CHANGE      = 2e-3
 # it (doc/failures.rst, item 33). At tt and fast_hot a charge tolerance of
 # 1e-16 C in place of 1e-18 C takes about 40% off a run and gives the same
 # codes; at slow_cold it stopped the search at the first code change
-# (items 36 and 37). Sign-off voids a run that prints such a stop, so the
+# (item 36). Sign-off voids a run that prints such a stop, so the
 # bench searches once: a sample whose search stops gives no figure.
 SEARCH_STEPS = {
     "slow_cold": ("edges", 7, 1e-4, 1e-18),

@@ -466,9 +466,10 @@ The Igain diode and Igain are equal 6 um strips of 30 devices, one for the
 diode and two for Igain, because the kit's model gives a strip more current
 per um the wider it is, and a drawn stack cannot share its inner nodes
 between strips. Transient runs use abstol 1e-15 A, chgtol 1e-18 C, itl4 100
-and trtol 2 (1 through the falling flip), and thresholds come from slow input
-ramps, because the stacks make a DC point of the whole channel cost about 60
-Newton iterations (doc/failures.rst).
+and trtol 2 (1 in the ramp bench); the trim search and the function bench
+run at trtol 7, and the search at tt and fast_hot at chgtol 1e-16 C. Thresholds are DC folds, each sweep point solved from the
+one before, because a slow input ramp reads a fold late (doc/failures.rst,
+items 17 and 37).
 
 7 Layout
 --------

@@ -245,7 +245,7 @@ simulated the extracted dh_core since the last CI run.
        breakpoints given under CPU below.
      - Run: the CPU of one run of each bench at each corner (table under
        CPU below) and the CI wall time in the README. The last whole CI
-       run took 6096 s, over the 90 minutes. Open.
+       run took 6959 s, over the 90 minutes. Open.
    * - C6
      - The drawn ith_dac extracts as 26,111 devices and is not the
        schematic's circuit.
@@ -259,8 +259,10 @@ CPU
 
 The CPU of one run of each command bench at each corner, as the bench
 printed it (``cpu_s``, every ngspice process of the run), against R7, B4
-and C5. "CI" is the whole CI run on the first fold benches, on eight loaded
-cores, which was stopped after about an hour while dnl ran; "lone" is a
+and C5. "Last CI" is the last whole run of `.ci/run`, with the step
+settings of doc/failures.rst, item 37; "CI" is the whole CI run on the
+first fold benches, on eight loaded cores, which was stopped after about an
+hour while dnl ran; "lone" is a
 single run of the bench at that corner outside CI, with up to seven other
 runs on the machine; "scratch" is a deck of the search alone. All are on the extracted dh_core.
 
@@ -271,6 +273,30 @@ runs on the machine; "scratch" is a deck of the search alone. All are on the ext
      - tt (s)
      - slow_cold (s)
      - fast_hot (s)
+   * - trim, last CI, no mismatch
+     - 508
+     - 1665
+     - 489
+   * - trim, last CI, mismatch samples that gave a figure
+     - 382 to 472 (10)
+     - 1352 to 1554 (8)
+     - 292 to 370 (8)
+   * - drift, last CI
+     - 518
+     - 1154
+     - 456
+   * - hyst, last CI, no mismatch; mismatch samples at tt
+     - 118; 120 to 278 (30)
+     - 291
+     - 84
+   * - dnl, last CI, mismatch samples
+     - 279 to 470 (30)
+     - no row
+     - no row
+   * - model, last CI
+     - 215
+     - 662
+     - 112
    * - hyst, CI
      - 94
      - 225
@@ -339,10 +365,14 @@ slow_cold and fast_hot, the trim runs without mismatch 449, 1120 and
 403 s, drift 417, 778 and 418 s, hyst 84, 182 and 59 s and model 138,
 415 and 77 s; the retried trim samples took 1968 to 2060 s at slow_cold
 and 502 to 547 s at fast_hot. The benches' CPU adds up to about 42,000 s,
-and the run took 6096 s, over C5's 90 minutes; the bench now searches once. The
-trim bench does not meet the budget of 90 s a run of R7 and B4; C5's
-90 minutes rest on the count of runs that the locked rows name and the CPU
-of each run above, with no bench cut, and the CI wall time is in the
+and the run took 6096 s, over C5's 90 minutes; the bench now searches once.
+The last whole CI run took 6959 s and 49,500 s of CPU (the shell's time of
+`.ci/run`), 39,000 s of it printed by the command benches: trim 21,200 s,
+dnl 9,800 s, hyst 4,800 s, drift 2,100 s and model 1,000 s. Its hyst and
+model runs, on unchanged decks, took 1.4 to 1.6 times their CPU in the run
+of 6096 s, so the two machines differ by about that factor. The trim bench does not meet the budget of 90 s a run of R7 and
+B4; C5's 90 minutes rest on the count of runs that the locked rows name and
+the CPU of each run above, with no bench cut, and the CI wall time is in the
 README.
 
 Block runs

@@ -891,3 +891,11 @@ change, and with a breakpoint at every edge took 6141 time points to
 14.5 ms against 3817. In dnl the codes in the order 15, 31, 16 and 0, so
 that no change after the supply ramp turns the four low bits on, gave the
 same folds and saved about 10 s a run.
+
+The whole run of `.ci/run` on these settings took 6959 s on eight cores
+and ended SIGNOFF OPEN, with the same four trim samples open (slow_cold 1
+and 4, fast_hot 4 and 6) and the settling transient run again in dnl and
+hyst samples 2 and 20 alone. That is over the 90 minutes that CI aims at,
+and the machine took 1.4 to 1.6 times the CPU of the run of 6096 s for the
+unchanged hyst and model decks, so on a slower machine it can still run
+over the project CI's 7200 s. Still open.

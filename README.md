@@ -54,9 +54,8 @@ from the one before (revision C, `benches/folds.py`).
 The table gives the figures of the last whole CI run (`.ci/run` on this
 machine, on the extracted dh_core and the schematics of the other leaves
 with estimated wire loads between them), without mismatch and before trim
-unless the row says otherwise. That run took 6096 s and failed on the four
-trim samples and the dnl sample given below. The ramp, agree and function
-rows read as in the last green CI run before the fold benches. The rows
+unless the row says otherwise. That run took 6959 s and ended SIGNOFF OPEN,
+with the four trim samples given below open in `signoff/pending`. The rows
 marked "lone run" come from single runs of the bench at that corner outside
 CI.
 
@@ -76,34 +75,31 @@ CI.
 | Code landed and pattern after trim | 20, correct | 18, correct | 27, correct | correct | function |
 | Code landed, and Ith,high there from its fold, after trim | 20, 3.4525 nA | 18, 3.4775 nA | 27, 3.4475 nA | 3.36 to 3.64 nA | trim |
 | Best code from the folds, and the search's error | 21, 1 LSB | 18, 0 LSB | 28, 1 LSB | 1 LSB | trim |
-| Ith,high after trim, 10 mismatch samples | 3.4275 to 3.4775 nA (10 runs) | 3.4225 to 3.4825 nA (8 runs) | 3.4375 to 3.4825 nA (8 runs) | 3.36 to 3.64 nA | trim |
-| Search against best code, same samples | 0 LSB in 3, 1 LSB in 7 | 0 LSB in 1, 1 LSB in 7 | 0 LSB in 2, 1 LSB in 6 | 1 LSB | trim |
+| Ith,high after trim, 10 mismatch samples | 3.4275 to 3.4775 nA (10 runs) | 3.4275 to 3.4775 nA (8 runs) | 3.4375 to 3.4825 nA (8 runs) | 3.36 to 3.64 nA | trim |
+| Search against best code, mismatch samples of an earlier CI run | 0 LSB in 3, 1 LSB in 7 | 0 LSB in 1, 1 LSB in 7 | 0 LSB in 2, 1 LSB in 6 | 1 LSB | trim |
 | Drift of Ith,high over 0 to 70 C after a trim at 27 C | 0.29% (code 20) | 0.14% (code 18) | 0.43% (code 28) | 4% | drift |
 | MSB step error, folds at codes 0, 15, 16 and 31 | -0.015 LSB (lone run) | | | 0.5 LSB at 3 sigma | dnl |
-| MSB step error over 29 of 30 mismatch samples, mean +-3 sigma | -0.299 to +0.439 LSB | | | 0.5 LSB | dnl |
+| MSB step error over 30 mismatch samples, mean +-3 sigma | -0.310 to +0.449 LSB | | | 0.5 LSB | dnl |
 | Ith,high at mid code, model and transistors | 3.216 nA, 3.2225 nA | 3.355 nA, 3.3525 nA | 2.898 nA, 2.9225 nA | | model |
 | Model error | 0.20% | 0.06% | 0.82% | 5% | model |
 | Input noise, estimate from .noise | 2.44 pA rms | 2.66 pA rms | 2.07 pA rms | | model |
 
 In that run the trim search, a transient of the whole channel with the
 co-simulated logic, stopped with 'timestep too small' in slow_cold samples 1
-and 4 and fast_hot samples 4 and 6. The bench then searched again at other
-step settings and found codes for them, but sign-off voids a run that
-prints ngspice's stop, so those four gave no value and ith_high_trimmed
-stands in `signoff/pending` with its 26 figures; the bench now searches
-once (`doc/failures.rst`, item 33). dnl sample 27 stopped its 1 pA
-approach 1 pA before its 5 pA one, which the bench now accepts (item 35);
-rerun alone it gives +0.107 LSB. An earlier CI run of the fold benches
-lost hyst and dnl records to a step a few parts in a million over its
-nominal size (item 30). The ramp rows show the lag of a
-ramp behind the fold: at tt the 0.25 nA/ms ramps of the agree bench read
+(2.775 ms) and 4 (40.489 ms) and fast_hot samples 4 and 6 (1.79 ms), so
+those four gave no value and ith_high_trimmed stands in `signoff/pending`
+with its 26 figures. Sign-off voids a run that prints ngspice's stop, so the
+bench searches once (`doc/failures.rst`, item 33). An earlier CI run of the
+fold benches lost hyst and dnl records to a step a few parts in a million
+over its nominal size (item 30). The ramp rows show the lag of a ramp
+behind the fold: at tt the 0.25 nA/ms ramps of the agree bench read
 Ith,high 9.06% above DC, and at fast_hot the DC width of 1.60 nA lies
 0.10 nA inside the 1.5 nA limit (design review, finding C2). The search
 lands one code under the best code in most runs, within the row's 1 LSB.
-The mismatch runs of the trim bench now read the fold at the landed code
-alone, the figure that ith_high_trimmed judges, so the row of the search
-against the best code over the samples comes from that run only
-(`doc/failures.rst`, item 36).
+The mismatch runs of the trim bench read the fold at the landed code alone,
+the figure that ith_high_trimmed judges, so the row of the search against
+the best code over the samples comes from an earlier CI run, of 6096 s,
+only (`doc/failures.rst`, item 36).
 
 The logic testbench around `sar_trim` reports no failed check and the reset
 test in Icarus no unknown output. The stock OpenROAD flow routes `sar_trim`
@@ -131,15 +127,17 @@ Over mismatch at tt, all 30 samples of the hyst bench give a figure in
 the last CI run: their untrimmed Ith,high spreads by 3.69% (sigma over
 mean), over the 3.33% of the stretch row, and their width has a mean of
 1.944 nA, a sigma of 0.125 nA and a lowest value of 1.655 nA (extracted
-dh_core, before trim). No bench is cut in CI now: trim, drift and dnl run
+dh_core, before trim). No bench is cut in CI: trim, drift and dnl run
 every sample that their rows name, and the CPU of a run of each bench is
-in `doc/design_review.rst` (CPU). The last CI run took 6096 s on eight
-cores, over the 90 minutes that CI aims at; the trim runs at slow_cold take
-about 1100 to 1400 s of CPU each. A later whole run of `.ci/run` on a
-machine that took about twice the CPU for the same decks lasted 12500 s and
-went red only where sign-off's time-outs stopped the function and legal
-benches at slow_cold and three slow_cold trim samples. Its hyst, model and
-nominal trim figures matched those above. Every open row is in
+in `doc/design_review.rst` (CPU). The last CI run took 6959 s on eight
+cores, over the 90 minutes that CI aims at and close to the project CI's
+limit of 7200 s. It took 49,500 s of CPU in all, 39,000 s of it printed by
+the command benches, and a trim run at slow_cold takes 1350 to 1670 s. On
+that machine hyst and model, whose decks have not changed, took 1.4 to 1.6
+times their CPU in an earlier CI run of 6096 s, and a whole run of
+`.ci/run` on a machine that took about twice the CPU of that earlier run
+lasted 12500 s, so on a slow machine CI still runs over its limit
+(`doc/failures.rst`, items 36 and 37). Every open row is in
 `signoff/pending` with its reason.
 
 The block runs `make units`, `make crossings` and `make unit-mc` pass at
