@@ -221,10 +221,7 @@ class Search:
         settle = HOLD if not self.levels else CHANGE
         end = self.hold(code)
         self.until(end + settle)
-        self.session.run(f"wrnodev low{code}.ic")
-        low = folds.read_state(self.folder / f"low{code}.ic")
-        folds.check_state(low, self.vdd, False, f"the channel held at code {code}")
-        return low
+        return self.written(f"low{code}", False, f"the channel held at code {code}")
 
     def high(self, code):
         """The high state in the same transient: after the landed code's low
@@ -234,10 +231,15 @@ class Search:
         self.session.run(f"alter @isens[pwl] = [ 0 0 {start:.12g} 0 {start + folds.EDGE:.12g} {level:.9g} "
                          f"1 {level:.9g} ]")
         self.until(start + folds.EDGE + folds.HIGH_HOLD)
-        self.session.run("wrnodev high.ic")
-        high = folds.read_state(self.folder / "high.ic")
-        folds.check_state(high, self.vdd, True, f"the high input at code {code}")
-        return high
+        return self.written("high", True, f"the high input at code {code}")
+
+    def written(self, name, high, what):
+        """The paused transient's node voltages, written to name.ic and read
+        back, with out in the state named."""
+        self.session.run(f"wrnodev {name}.ic")
+        state = folds.read_state(self.folder / f"{name}.ic")
+        folds.check_state(state, self.vdd, high, what)
+        return state
 
     def close(self):
         self.session.close()
